@@ -1,0 +1,48 @@
+# descant-trip: netlists, tests, sign-off
+
+export PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
+PYTHON ?= python3
+
+CELLS := trip_bias trip_vbias trip_buf trip_a1 trip_a2 trip_steer trip_mocd trip_core
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists generated test signoff check demo clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	$(XSCHEM) -o build/xschem $<
+	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+
+build/xschem/trip_core.spice: xschem/trip_mocd.sch xschem/trip_mocd.sym
+
+# the unit cells must equal what their script types out
+generated:
+	@rm -rf build/generated && mkdir -p build/generated
+	$(PYTHON) xschem/unit_cells.py build/generated
+	@for f in trip_mocd.sch trip_mocd.sym trip_core.sch trip_core.sym; do \
+	  cmp -s build/generated/$$f xschem/$$f || { echo "xschem/$$f differs from xschem/unit_cells.py's output"; exit 1; }; done
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+check: generated netlists test signoff
+	@echo "Pending (signoff/pending):"
+	@cat signoff/pending
+
+demo: netlists
+	signoff sim signoff/trip.toml hyst --corner tt
+	$(PYTHON) measure/plot.py hysteresis build/signoff/trip.sim.hyst/spec/hyst/tt/hyst.dat build/demo/hysteresis_tt.png
+
+clean:
+	rm -rf build

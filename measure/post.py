@@ -1,0 +1,195 @@
+#!/usr/bin/env python3
+"""Figures of one bench from the waveform its deck wrote: python3 measure/post.py BENCH [FOLDER]."""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure import trip  # noqa: E402
+
+BITS = range(5, -1, -1)
+
+
+def load(folder, bench):
+    table = trip.read_table(Path(folder) / f"{bench}.dat")
+    clean = {}
+    for name, values in table.items():
+        key = name.lower()
+        if key.startswith("v(") and key.endswith(")"):
+            key = key[2:-1]
+        clean[key.split(".")[-1]] = values
+    return clean
+
+
+class Run:
+    """Common views of a whole-circuit transient: time, signal, levels, codes, power-down."""
+
+    def __init__(self, table):
+        self.table = table
+        self.t = trip.column(table, "time")
+        self.signal = trip.column(table, "sig")
+        self.vdd = float(np.median(trip.column(table, "vdd")))
+        self.dvdd = float(np.median(trip.column(table, "dvdd")))
+        self.out = trip.column(table, "out")
+        self.active = trip.column(table, "pd") < 0.5 * self.dvdd
+        self.alpha = trip.fraction(trip.code_word([trip.column(table, f"a{b}") for b in BITS], self.dvdd))
+        self.beta = trip.fraction(trip.code_word([trip.column(table, f"b{b}") for b in BITS], self.dvdd))
+        self.edges = trip.logic_edges(self.t, self.out, self.vdd)
+
+    def wakes(self):
+        """(start, stop) of every interval with power-down released."""
+        falls = trip.crossings(self.t, trip.column(self.table, "pd"), 0.5 * self.dvdd, -1)
+        rises = trip.crossings(self.t, trip.column(self.table, "pd"), 0.5 * self.dvdd, +1)
+        spans = []
+        for start in falls:
+            later = rises[rises > start]
+            spans.append((float(start), float(later[0]) if len(later) else float(self.t[-1])))
+        if not spans:
+            raise trip.MeasureError("power-down is never released")
+        return spans
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def func(table):
+    run = Run(table)
+    expected = trip.ideal_edges(run.t, run.signal, run.alpha * trip.I_REF_UA, run.beta * trip.I_REF_UA, run.active)
+    if len(expected) < 4:
+        raise trip.MeasureError(f"the stimulus crosses the trips only {len(expected)} times")
+    figure("wrong_edges", trip.wrong_edges(run.edges, expected, run.t, run.signal, 0.1 * trip.I_REF_UA))
+
+
+def static_trips(run, stop):
+    edges = [edge for edge in run.edges if edge[0] < stop]
+    rises, falls = trip.trip_levels(edges, run.t, run.signal)
+    if not rises or not falls:
+        raise trip.MeasureError("the slow ramp gave no rising or no falling edge")
+    return rises[0], falls[0]
+
+
+def hyst(table):
+    run = Run(table)
+    start, _ = run.wakes()[0]
+    upper, lower = static_trips(run, run.t[-1])
+    alpha = float(np.interp(start, run.t, run.alpha))
+    beta = float(np.interp(start, run.t, run.beta))
+    figure("width_err_pct", 100 * (upper - lower - (alpha + beta) * trip.I_REF_UA) / trip.I_REF_UA)
+    figure("centre_pct", 100 * 0.5 * (upper + lower) / trip.I_REF_UA)
+
+    # sink V_DS while ladder A is active, from 5 us after the wake to the upper trip
+    rise = [when for when, direction in run.edges if direction > 0][0]
+    window = (run.t > start + 5e-6) & (run.t < rise)
+    figure("sink_vds_mv", 1000 * float(np.min(trip.column(table, "ia")[window])))
+
+
+def sine20k(table):
+    run = Run(table)
+    big = np.nonzero(np.abs(run.signal) > 1.0)[0]
+    if len(big) == 0:
+        raise trip.MeasureError("no sine above 1 I_REF in the waveform")
+    split = run.t[big[0]]
+    upper, lower = static_trips(run, split)
+    alpha = float(np.interp(split, run.t, run.alpha))
+    beta = float(np.interp(split, run.t, run.beta))
+    rises, falls = trip.trip_levels([edge for edge in run.edges if edge[0] > split], run.t, run.signal)
+    if len(rises) < 2 or len(falls) < 2:
+        raise trip.MeasureError("the sine gave fewer than two rising and two falling edges")
+    figure("upper_move_pct", 100 * max(level - upper for level in rises) / (alpha * trip.I_REF_UA))
+    figure("lower_move_pct", 100 * max(lower - level for level in falls) / (beta * trip.I_REF_UA))
+    figure("n2_min", float(np.min(trip.column(table, "n2")[run.t > split])))
+
+
+def wake(table):
+    run = Run(table)
+    difference = trip.column(table, "in") - trip.column(table, "n2")
+    high = run.out > 0.5 * run.vdd
+    plain, near = [], []
+    for start, stop in run.wakes():
+        inside = (run.t >= start) & (run.t <= stop)
+        level = float(np.interp(start, run.t, run.signal))
+        alpha = float(np.interp(start, run.t, run.alpha))
+        beta = float(np.interp(start, run.t, run.beta))
+        if stop - start < 10e-6:
+            raise trip.MeasureError(f"the wake at {start * 1e6:.1f} us holds for less than 10 us")
+        if level >= alpha * trip.I_REF_UA:
+            rises = [when for when, direction in run.edges if direction > 0 and start < when < stop]
+            falls = [when for when, direction in run.edges if direction < 0 and start < when < stop]
+            good = rises and not [when for when in falls if when > rises[0]] and high[inside][-1]
+            release = rises[0] - start if good else np.inf
+        else:
+            final = difference[inside][-1]
+            release = trip.settle_time(run.t[inside], difference[inside], start, final, 0.1)
+            if np.any(high[inside]):
+                release = np.inf
+        ratio = level / alpha if level > 0 else -level / beta
+        (near if 0.85 <= ratio <= 0.95 else plain).append(release)
+        with open("wake_cases.txt", "a") as notes:
+            notes.write(f"wake at {start * 1e6:.2f} us, I_IN {level:+.3f} uA, alpha {alpha:.4f}, "
+                        f"beta {beta:.4f}: release {release * 1e6:.3f} us\n")
+    if len(plain) != 4:
+        raise trip.MeasureError(f"expected four plain wake cases, found {len(plain)}")
+    figure("release_us", 1e6 * max(plain))
+    if near:
+        figure("near_release_us", 1e6 * max(near))
+
+
+def supply(table):
+    run = Run(table)
+    t = run.t
+    current = -trip.column(table, "i(vsupply)") + trip.column(table, "i(viref)")
+    start, stop = run.wakes()[0]
+    active = (t > stop - 10e-6) & (t < stop - 1e-6)
+    down = t > t[-1] - 10e-6
+    if stop - start < 15e-6 or stop > t[-1] - 20e-6:
+        raise trip.MeasureError("the supply run needs 15 us awake and 20 us in power-down")
+    figure("active_ua", 1e6 * np.trapezoid(current[active], t[active]) / np.ptp(t[active]))
+    figure("pd_na", 1e9 * np.trapezoid(current[down], t[down]) / np.ptp(t[down]))
+
+
+def dnl(table):
+    side = trip.column(table, "ladder")
+    code = trip.column(table, "code")
+    level = trip.column(table, "trip")
+    for ladder, name, high in ((0, "alpha_lsb", False), (1, "beta_lsb", True)):
+        rows = side == ladder
+        if sorted(code[rows]) != list(range(2 ** trip.CODE_BITS)):
+            raise trip.MeasureError(f"{name}: the table does not hold each of the 64 codes once")
+        for key in ("out_near", "out_far"):
+            out = trip.column(table, key)[rows]
+            if np.any((out > 0.6) != high):
+                raise trip.MeasureError(f"{name}: an operating point settled in the wrong state ({key})")
+        order = np.argsort(code[rows])
+        figure(name, trip.dnl(np.abs(level[rows][order])))
+
+
+def loop(table):
+    frequency = trip.column(table, "frequency")
+    for prefix, name in (("a1", "a1_pm_deg"), ("buf", "buf_pm_deg")):
+        def phasor(key):
+            return trip.column(table, f"{prefix}_{key}_re") + 1j * trip.column(table, f"{prefix}_{key}_im")
+        gain = trip.tian_loop_gain((phasor("vdrv"), phasor("vload")), phasor("idrv"))
+        margin, crossing = trip.phase_margin(frequency, gain)
+        figure(name, margin)
+        figure(name.replace("pm_deg", "ugf_mhz"), crossing / 1e6)
+
+
+BENCHES = {"func": func, "hyst": hyst, "sine20k": sine20k, "wake": wake, "supply": supply,
+           "dnl": dnl, "loop": loop}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        sys.exit(f"usage: post.py {{{'|'.join(BENCHES)}}} [FOLDER]")
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        BENCHES[argv[1]](load(folder, argv[1]))
+    except trip.MeasureError as error:
+        sys.exit(f"{argv[1]}: {error}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
