@@ -10,7 +10,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists generated test signoff check demo clean
+.PHONY: all netlists generated test signoff check demo clean ladder-sweep
 
 all: netlists
 
@@ -46,3 +46,8 @@ demo: netlists
 
 clean:
 	rm -rf build
+
+# block sizing run of the ladder, outside CI
+ladder-sweep: build/xschem/trip_mocd.spice
+	@mkdir -p build/sweeps
+	$(PYTHON) measure/ladder_sweep.py build/sweeps/ladder.md
