@@ -8,7 +8,8 @@ T {trip_core: ladders A and B, feed steering and M1, all one unit} 0 -160 0 0 0.
 T {Typed out by xschem/unit_cells.py. Edit the script, not this file.} 0 -200 0 0 0.2 0.2 {}
 T {Ladder A sinks alpha I_REF from in, ladder B sources beta I_REF into it. The idle feed goes} 0 -120 0 0 0.2 0.2 {}
 T {to vbuf so both feed mirrors stay saturated and vbuf sees only a (alpha + beta) I_REF step.} 0 -100 0 0 0.2 0.2 {}
-C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
+T {Every gate that is not a switch sits on 'on' (vdd running, vss in power-down).} 0 -80 0 0 0.2 0.2 {}
+C {ipin.sym} -200 0 0 0 {name=p1 lab=on}
 C {iopin.sym} -200 20 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 40 0 0 {name=p3 lab=in}
 C {iopin.sym} -200 60 0 0 {name=p4 lab=n2}
@@ -56,7 +57,7 @@ C {lab_pin.sym} 220 30 0 1 {name=l42 lab=vbuf}
 C {lab_pin.sym} 220 0 0 1 {name=l43 lab=vss}
 T {idle feed into vbuf} 140 45 0 0 0.2 0.2 {}
 C {trip_mocd.sym} 600 300 0 0 {name=xla}
-C {lab_pin.sym} 560 110 0 0 {name=l44 lab=vdd}
+C {lab_pin.sym} 560 110 0 0 {name=l44 lab=on}
 C {lab_pin.sym} 560 490 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 510 160 0 0 {name=l46 lab=ta}
 C {lab_pin.sym} 510 180 0 0 {name=l47 lab=in}
@@ -84,7 +85,7 @@ C {lab_pin.sym} 180 300 0 0 {name=l66 lab=en_bn}
 C {lab_pin.sym} 220 330 0 1 {name=l67 lab=vbuf}
 C {lab_pin.sym} 220 300 0 1 {name=l68 lab=vss}
 C {trip_mocd.sym} 600 750 0 0 {name=xlb}
-C {lab_pin.sym} 560 560 0 0 {name=l69 lab=vdd}
+C {lab_pin.sym} 560 560 0 0 {name=l69 lab=on}
 C {lab_pin.sym} 560 940 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 510 610 0 0 {name=l71 lab=tb}
 C {lab_pin.sym} 510 630 0 0 {name=l72 lab=in}
@@ -103,12 +104,12 @@ C {lab_pin.sym} 510 870 0 0 {name=l84 lab=db1}
 C {lab_pin.sym} 510 890 0 0 {name=l85 lab=db0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=Mm1a l=1.6u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l86 lab=n2}
-C {lab_pin.sym} 980 0 0 0 {name=l87 lab=vdd}
+C {lab_pin.sym} 980 0 0 0 {name=l87 lab=on}
 C {lab_pin.sym} 1020 30 0 1 {name=l88 lab=m1}
 C {lab_pin.sym} 1020 0 0 1 {name=l89 lab=vss}
-T {M1: two units in series, g1 about 15 uS at tt} 940 45 0 0 0.2 0.2 {}
+T {M1: two units in series, g1 about 14 uS at tt} 940 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=Mm1b l=1.6u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 120 0 1 {name=l90 lab=m1}
-C {lab_pin.sym} 980 150 0 0 {name=l91 lab=vdd}
+C {lab_pin.sym} 980 150 0 0 {name=l91 lab=on}
 C {lab_pin.sym} 1020 180 0 1 {name=l92 lab=in}
 C {lab_pin.sym} 1020 150 0 1 {name=l93 lab=vss}

@@ -11,9 +11,9 @@ L 4 -70 -260 70 -260 {}
 L 4 70 -260 70 260 {}
 L 4 70 260 -70 260 {}
 L 4 -70 260 -70 -260 {}
-B 5 -42.5 -282.5 -37.5 -277.5 {name=vdd dir=inout}
+B 5 -42.5 -282.5 -37.5 -277.5 {name=on dir=in}
 L 7 -40 -280 -40 -260 {}
-T {vdd} -37 -256 0 0 0.15 0.15 {}
+T {on} -37 -256 0 0 0.15 0.15 {}
 B 5 -42.5 277.5 -37.5 282.5 {name=vss dir=inout}
 L 7 -40 280 -40 260 {}
 T {vss} -37 244 0 0 0.15 0.15 {}

@@ -100,10 +100,12 @@ def mocd():
     """Six-bit MOSFET-only current divider: alpha = (b + 1)/64 of the current at top."""
     sheet = Sheet("trip_mocd: 6-bit MOSFET-only current divider, one unit everywhere")
     sheet.text("Every branch is a leg and the conducting switch in series (W/2L), every rung one unit,", 0, -120)
-    sheet.text("so each node looks like one unit and halves its current. Gates of legs and rungs at vdd.", 0, -100)
+    sheet.text("so each node looks like one unit and halves its current. Legs and rungs have their gates on",
+               0, -100)
+    sheet.text("'on', which is vdd while running and vss in power-down, where the thin oxide would leak.", 0, -80)
     ports = [("ipin", n) for n in ["top", "sum", "dump"] + [f"s{b}" for b in BITS] + [f"d{b}" for b in BITS]]
-    ports = [("iopin", "vdd"), ("iopin", "vss")] + [("iopin", n) if n in ("top", "sum", "dump") else (k, n)
-                                                   for k, n in ports]
+    ports = [("ipin", "on"), ("iopin", "vss")] + [("iopin", n) if n in ("top", "sum", "dump") else (k, n)
+                                                 for k, n in ports]
     for k, (kind, net) in enumerate(ports):
         sheet.pin(kind, net, -200, 20 * k)
 
@@ -111,16 +113,16 @@ def mocd():
         x = 200 * column
         node = "top" if bit == 5 else f"n{bit}"
         leg = f"k{bit}"
-        sheet.nmos(f"Ml{bit}", x, 0, node, "vdd", leg, "leg" if bit == 5 else None)
+        sheet.nmos(f"Ml{bit}", x, 0, node, "on", leg, "leg" if bit == 5 else None)
         sheet.nmos(f"Ms{bit}", x, 150, leg, f"s{bit}", "sum", "to sum" if bit == 5 else None)
         sheet.nmos(f"Md{bit}", x, 300, leg, f"d{bit}", "dump", "to dump" if bit == 5 else None)
         if bit > 0:
-            sheet.nmos(f"Mr{bit}", x + 100, 450, node, "vdd", f"n{bit - 1}",
+            sheet.nmos(f"Mr{bit}", x + 100, 450, node, "on", f"n{bit - 1}",
                        "rung: one unit, so the next node also looks like one unit" if bit == 5 else None)
 
     x = 200 * 6
-    sheet.nmos("Mlt", x, 0, "n0", "vdd", "kt", "termination leg")
-    sheet.nmos("Mst", x, 150, "kt", "vdd", "sum", "always to sum, the +1 of b + 1")
+    sheet.nmos("Mlt", x, 0, "n0", "on", "kt", "termination leg")
+    sheet.nmos("Mst", x, 150, "kt", "on", "sum", "always to sum, the +1 of b + 1")
     sheet.write(HERE / "trip_mocd.sch")
     mocd_symbol(HERE / "trip_mocd.sym")
 
@@ -129,18 +131,19 @@ def mocd_symbol(path):
     return symbol(path,
                   left=[("top", "inout"), ("sum", "inout"), ("dump", "inout")]
                   + [(f"s{b}", "in") for b in BITS] + [(f"d{b}", "in") for b in BITS],
-                  right=[], top=[("vdd", "inout")], bottom=[("vss", "inout")])
+                  right=[], top=[("on", "in")], bottom=[("vss", "inout")])
 
 
 def core():
     sheet = Sheet("trip_core: ladders A and B, feed steering and M1, all one unit")
     sheet.text("Ladder A sinks alpha I_REF from in, ladder B sources beta I_REF into it. The idle feed goes", 0, -120)
     sheet.text("to vbuf so both feed mirrors stay saturated and vbuf sees only a (alpha + beta) I_REF step.", 0, -100)
-    names = (["vdd", "vss", "in", "n2", "vbuf", "fa", "fb", "en_a", "en_an", "en_b", "en_bn"]
+    sheet.text("Every gate that is not a switch sits on 'on' (vdd running, vss in power-down).", 0, -80)
+    names = (["on", "vss", "in", "n2", "vbuf", "fa", "fb", "en_a", "en_an", "en_b", "en_bn"]
              + [f"sa{b}" for b in BITS] + [f"da{b}" for b in BITS]
              + [f"sb{b}" for b in BITS] + [f"db{b}" for b in BITS])
     for k, net in enumerate(names):
-        sheet.pin("iopin" if k < 7 else "ipin", net, -200, 20 * k)
+        sheet.pin("iopin" if 0 < k < 7 else "ipin", net, -200, 20 * k)
 
     for row, (ladder, feed) in enumerate((("a", "fa"), ("b", "fb"))):
         y = 300 * row
@@ -151,21 +154,21 @@ def core():
                    "idle feed into vbuf" if row == 0 else None)
         x0, y0 = 600, 300 + 450 * row
         sheet.instance("trip_mocd", f"xl{ladder}", x0, y0)
-        nets = {"top": top, "sum": "in", "dump": "vbuf", "vdd": "vdd", "vss": "vss"}
+        nets = {"top": top, "sum": "in", "dump": "vbuf", "on": "on", "vss": "vss"}
         nets.update({f"s{b}": f"s{ladder}{b}" for b in BITS})
         nets.update({f"d{b}": f"d{ladder}{b}" for b in BITS})
         for pin, (x, y) in mocd_symbol(None).items():
             sheet.label(x0 + x, y0 + y, nets[pin], 0 if x < 0 else 1)
 
-    sheet.nmos("Mm1a", 1000, 0, "n2", "vdd", "m1", "M1: two units in series, g1 about 15 uS at tt")
-    sheet.nmos("Mm1b", 1000, 150, "m1", "vdd", "in")
+    sheet.nmos("Mm1a", 1000, 0, "n2", "on", "m1", "M1: two units in series, g1 about 14 uS at tt")
+    sheet.nmos("Mm1b", 1000, 150, "m1", "on", "in")
     sheet.write(HERE / "trip_core.sch")
     symbol(HERE / "trip_core.sym",
            left=[(n, "inout") for n in ["in", "n2", "vbuf", "fa", "fb"]]
            + [(n, "in") for n in ["en_a", "en_an", "en_b", "en_bn"]],
            right=[(f"sa{b}", "in") for b in BITS] + [(f"da{b}", "in") for b in BITS]
            + [(f"sb{b}", "in") for b in BITS] + [(f"db{b}", "in") for b in BITS],
-           top=[("vdd", "inout")], bottom=[("vss", "inout")])
+           top=[("on", "in")], bottom=[("vss", "inout")])
 
 
 if __name__ == "__main__":

@@ -1,0 +1,135 @@
+Design review
+=============
+
+The plan was reviewed before design work by working concrete cases through it: headroom, range,
+stability and start-up at the worst corner, the sequences of power-down and code changes, and the CPU
+time of the longest run. Each line below is one fault that the review could show, the fix now in the
+design, and the bench or run that covers it. Cases R2-1 and R2-2 came from a second reading of the
+plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 0
+     - Holding the photodiode pole (g1/5 pF) above A1's unity gain with no other help needs g1 near
+       150 uS. A2 then sees only about 1.2 mV/us at N2, and g1 times A2's offset is near 75 nA, so
+       both the 20 kHz row and the centre-shift row fail.
+     - serious
+     - g1 is two core units in series (about 14 uS at tt), and C_f across M1 returns the phase
+       through the zero at g1/C_f.
+     - loop (a1_pm_deg at codes 0, 31, 63), sine20k, hyst with 30 mismatch samples
+   * - 1
+     - With M1 a single unit the ladder input is only g1/2, drops up to 185 mV at 1 uA, and leaves
+       ladder A's feed sink 45 to 75 mV at ss_hot, where it runs up to 23% low. The width error
+       reaches -12%.
+     - serious
+     - M1 is two units in series, so the ladder (feed switch plus ladder) is W/2L of one unit and
+       drops about 70 mV at tt. The sink's V_DS is printed and held to 100 mV.
+     - hyst at every corner (width_err_pct, and sink_vds_mv under the row feed_sink_headroom)
+   * - 2
+     - Gating the idle ladder's feed steps vbuf's load by (2 - alpha - beta) I_REF at each decision.
+       At alpha = beta = 1/64 the hysteresis at A2 is 2.1 mV and a 0.4 mV vbuf bump undoes it, so
+       the trigger chatters.
+     - serious
+     - The idle feed is steered into vbuf through its own unit switch, so the step is
+       (alpha + beta) I_REF and reinforces the decision. Only power-down stops the feeds.
+     - func (second segment at alpha = beta = 1/64)
+   * - 3
+     - With a small positive input through power-down, N1 floats up past V'_BIAS, A2 reads high
+       first on release, ladder B turns on and the output latches high below the upper trip.
+     - serious
+     - N1 is parked at vss in power-down by a small NMOS in A1, so A1 starts by driving N2 high and
+       A2 reads low.
+     - wake (cases +1.5, -1.5, +0.5 alpha and -0.5 beta times I_REF)
+   * - 4
+     - An ideal 1 uA source keeps flowing into a cut iref pin, so pd_na reads 1 uA or the run does
+       not converge. A simple mirror as source (20 Mohm) costs 2.5% of the width.
+     - serious
+     - Benches drive iref from a wide-swing cascoded PMOS mirror (its output resistance is printed
+       and held to 0.5 Gohm). The cut switch is an NMOS in series, so the pin rests at vdd.
+     - supply at ff_hot (pd_na, iref_rout_gohm), hyst at every corner
+   * - 5
+     - Flip-flops of the control logic on the analog vdd leak 10 nA each at ff_hot, so 20 of them
+       break the 100 nA row alone.
+     - serious
+     - The control logic sits on its own digital supply. trip_steer's lengths come from a leakage
+       run at ff_hot, because long NMOS in this kit have low thresholds.
+     - supply at ff_hot
+   * - 6
+     - A code change while running injects 18 to 100 fC into N1 through the idle ladder and can
+       latch a false edge.
+     - serious
+     - Codes change only in power-down. The control logic applies a write under a short pd pulse
+       and holds ready low for the wake time. The datasheet states the rule.
+     - func changes codes only under pd; the control logic's bench (not built yet, pending)
+   * - 7
+     - A2 with a high-gain mirror-loaded first stage sits clamped before the crossing and needs 120
+       to 210 ns on the 12 to 20 mV/us ramp at N2, so the 20 kHz move reaches 12%.
+     - serious
+     - A2's first stage has a gain of at most 50 into at most 20 fF.
+     - sine20k at every corner
+   * - 8
+     - The delay split used typical g1. At ss_hot g1 is about 9 uS and C_f/g1 alone is 111 ns.
+     - serious
+     - Targets per corner: tau at most 170 ns at tt and 240 ns at ss_hot.
+     - sine20k at every corner
+   * - 9
+     - A1 at code 63 has the least margin, and a 0.4 mV offset target forces a large NMOS load whose
+       mirror pole drops the margin to 32 to 35 degrees.
+     - serious
+     - sigma(V_OS1) of 1 mV is enough because the sum-to-dump conductance at alpha = beta = 1/2 is
+       small. GBW about 30 MHz, second pole at three times GBW or more.
+     - loop at codes 0, 31, 63 and every corner
+   * - 10
+     - A sum-to-dump difference of 1 mV moves the step to code 63 by 0.64 LSB.
+     - minor
+     - The systematic difference stays within 0.4 mV, and the dnl bench keeps N1 held by A1, so the
+       real difference is in the figure.
+     - dnl at every corner
+   * - 11
+     - M1's range I_MAX/2 is only 2.0 to 2.8 uA at ss_hot against 2.5 uA needed at code 63 with a
+       1.5 I_REF peak.
+     - minor
+     - The sine bench prints N2's minimum, and the datasheet states where A1 saturates.
+     - sine20k (n2_min)
+   * - 12
+     - Phase margin and delay pull C_f in opposite directions across the g1 spread.
+     - minor
+     - Phase comes from A1's second pole (output-stage current), not from a larger C_f.
+     - loop, sine20k
+   * - 13
+     - A constant 1 nA/us triangle takes 6 ms of simulated time, about half of CI.
+     - minor
+     - 100 nA/us away from the trips and 1 nA/us within 100 nA of each.
+     - CI time in the README
+   * - 14
+     - At the 200 ns delay target the 50 kHz move is about 18%; 10% needs tau at most 113 ns.
+     - minor
+     - The 50 kHz row stays a stretch row, printed with its figure.
+     - model bench (not built yet, pending)
+   * - R2-1
+     - Both codes 63 and I_IN = +0.9 uA. When pd falls the park switch opens while the biases are
+       still charging, the photocurrent lifts N1 well above the still-low vbuf, and at code 63 no
+       ladder ties N1 to vbuf. A1 wakes, drives N2 below N1, out rises and latches.
+     - serious
+     - A wake hold in trip_steer keeps N1 parked and both ladders idle for about 2 us after pd falls,
+       timed by a MIM capacitor charged from the bias, so A1, vbuf and the biases are up before N1
+       is let go.
+     - wake (cases at 0.9 of the upper trip at codes 31 and 63, and 0.9 of the lower at 63, under the
+       row wake_near_trip)
+   * - R2-2
+     - Codes and pd come from a digital supply that is not tied to vdd. A code inverter alone drives
+       one switch of a pair at 1.32 V and the other at 1.08 V, which costs 1.6 LSB of DNL, and an
+       input 0.24 V below vdd makes a PMOS leak in power-down.
+     - serious
+     - Every input is received by a gate on vdd (code bits by a NOR with power-down, so an off PMOS
+       at V_SG = 0 is in each pull-up stack in power-down), and both switches of a pair are driven
+       from vdd logic.
+     - every bench drives the inputs from a digital supply at the opposite extreme (2.4 V - vdd),
+       so dnl and supply run at 1.32 V against 1.08 V and the reverse
