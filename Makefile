@@ -2,7 +2,8 @@
 
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1'
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+  --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 PYTHON ?= python3
 
 CELLS := trip_bias trip_vbias trip_buf trip_a1 trip_a2 trip_steer trip_mocd trip_core
@@ -20,15 +21,19 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem $<
 	@grep -q '^\.subckt $* ' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
+	@! grep -n 'IS MISSING' $@ || { echo "$@: a symbol was not found"; rm -f $@; exit 1; }
 
 build/xschem/trip_core.spice: xschem/trip_mocd.sch xschem/trip_mocd.sym
 
-# the unit cells must equal what their script types out
+# typed-out schematics and decks must equal what their scripts write
 generated:
 	@rm -rf build/generated && mkdir -p build/generated
 	$(PYTHON) xschem/unit_cells.py build/generated
-	@for f in trip_mocd.sch trip_mocd.sym trip_core.sch trip_core.sym; do \
-	  cmp -s build/generated/$$f xschem/$$f || { echo "xschem/$$f differs from xschem/unit_cells.py's output"; exit 1; }; done
+	$(PYTHON) xschem/steer_sheet.py build/generated
+	$(PYTHON) benches/dnl_deck.py > build/generated/dnl.sp
+	@cmp -s build/generated/dnl.sp benches/dnl.sp || { echo "benches/dnl.sp differs from benches/dnl_deck.py's output"; exit 1; }
+	@for f in trip_mocd.sch trip_mocd.sym trip_core.sch trip_core.sym trip_steer.sch trip_steer.sym; do \
+	  cmp -s build/generated/$$f xschem/$$f || { echo "xschem/$$f differs from its script's output"; exit 1; }; done
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -5,6 +5,7 @@
 * The cascode gate sits 0.75 V below vdd so the pin can rise to about vdd - 0.3 V.
 .subckt iref_source vdd vss out iset=1u
 iset p1 vss {iset}
+cset p1 vdd 1p
 vcas cas vss {vdd-0.75}
 xr1 r1 p1 vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1
 xr2 p1 cas r1 vdd sg13_lv_pmos w=4u l=1u ng=1 m=1

@@ -55,7 +55,7 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def func(table):
+def func(table, folder):
     run = Run(table)
     expected = trip.ideal_edges(run.t, run.signal, run.alpha * trip.I_REF_UA, run.beta * trip.I_REF_UA, run.active)
     if len(expected) < 4:
@@ -71,7 +71,7 @@ def static_trips(run, stop):
     return rises[0], falls[0]
 
 
-def hyst(table):
+def hyst(table, folder):
     run = Run(table)
     start, _ = run.wakes()[0]
     upper, lower = static_trips(run, run.t[-1])
@@ -86,7 +86,7 @@ def hyst(table):
     figure("sink_vds_mv", 1000 * float(np.min(trip.column(table, "ia")[window])))
 
 
-def sine20k(table):
+def sine20k(table, folder):
     run = Run(table)
     big = np.nonzero(np.abs(run.signal) > 1.0)[0]
     if len(big) == 0:
@@ -103,7 +103,7 @@ def sine20k(table):
     figure("n2_min", float(np.min(trip.column(table, "n2")[run.t > split])))
 
 
-def wake(table):
+def wake(table, folder):
     run = Run(table)
     difference = trip.column(table, "in") - trip.column(table, "n2")
     high = run.out > 0.5 * run.vdd
@@ -127,7 +127,7 @@ def wake(table):
                 release = np.inf
         ratio = level / alpha if level > 0 else -level / beta
         (near if 0.85 <= ratio <= 0.95 else plain).append(release)
-        with open("wake_cases.txt", "a") as notes:
+        with open(Path(folder) / "wake_cases.txt", "a") as notes:
             notes.write(f"wake at {start * 1e6:.2f} us, I_IN {level:+.3f} uA, alpha {alpha:.4f}, "
                         f"beta {beta:.4f}: release {release * 1e6:.3f} us\n")
     if len(plain) != 4:
@@ -137,7 +137,7 @@ def wake(table):
         figure("near_release_us", 1e6 * max(near))
 
 
-def supply(table):
+def supply(table, folder):
     run = Run(table)
     t = run.t
     current = -trip.column(table, "i(vsupply)") + trip.column(table, "i(viref)")
@@ -150,23 +150,22 @@ def supply(table):
     figure("pd_na", 1e9 * np.trapezoid(current[down], t[down]) / np.ptp(t[down]))
 
 
-def dnl(table):
-    side = trip.column(table, "ladder")
-    code = trip.column(table, "code")
-    level = trip.column(table, "trip")
-    for ladder, name, high in ((0, "alpha_lsb", False), (1, "beta_lsb", True)):
-        rows = side == ladder
-        if sorted(code[rows]) != list(range(2 ** trip.CODE_BITS)):
-            raise trip.MeasureError(f"{name}: the table does not hold each of the 64 codes once")
-        for key in ("out_near", "out_far"):
-            out = trip.column(table, key)[rows]
-            if np.any((out > 0.6) != high):
-                raise trip.MeasureError(f"{name}: an operating point settled in the wrong state ({key})")
-        order = np.argsort(code[rows])
-        figure(name, trip.dnl(np.abs(level[rows][order])))
+def dnl(table, folder):
+    run = Run(table)
+    sweep = trip.column(table, "sweep") > 0.5
+    a_code = trip.code_word([trip.column(table, f"a{b}") for b in BITS], run.dvdd)
+    b_code = trip.code_word([trip.column(table, f"b{b}") for b in BITS], run.dvdd)
+    for name, direction, second, code in (("alpha_lsb", +1, False, a_code), ("beta_lsb", -1, True, b_code)):
+        times = [when for when, edge in run.edges if edge == direction
+                 and bool(np.interp(when, run.t, sweep) > 0.5) == second]
+        codes = [int(code[np.searchsorted(run.t, when)]) for when in times]
+        if codes != list(range(2 ** trip.CODE_BITS)):
+            raise trip.MeasureError(f"{name}: the trips came at codes {codes}, not once at each of 0 to 63")
+        levels = np.abs(np.interp(times, run.t, run.signal))
+        figure(name, trip.dnl(levels))
 
 
-def loop(table):
+def loop(table, folder):
     frequency = trip.column(table, "frequency")
     for prefix, name in (("a1", "a1_pm_deg"), ("buf", "buf_pm_deg")):
         def phasor(key):
@@ -186,7 +185,7 @@ def main(argv):
         sys.exit(f"usage: post.py {{{'|'.join(BENCHES)}}} [FOLDER]")
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        BENCHES[argv[1]](load(folder, argv[1]))
+        BENCHES[argv[1]](load(folder, argv[1]), folder)
     except trip.MeasureError as error:
         sys.exit(f"{argv[1]}: {error}")
 

@@ -10,12 +10,12 @@ xsplit vdd vss iref in pd a5 a4 a3 a2 a1 a0 b5 b4 b3 b2 b1 b0 out n2 n2 vbuf vbu
 + a1out n2 bufout vbuf
 
 * bias, V_BIAS and its buffer
-xbias vdd vss iref pdi pdb ia ib nbuf na1 na2 ihold trip_bias
+xbias vdd vss iref pdi pdb ia ib nbuf na1 na2 ihold vbias trip_bias
 xvbias vdd vss pdb vbias trip_vbias
 xbuf vdd vss pdb nbuf vbias vbuf bufout trip_buf
 
-* A1 holds N1 (in) at vbuf through M1, A2 reads N2 against N1
-xa1 vdd vss hold pdb na1 vbuf in a1out n2 trip_a1
+* A1 holds N1 (in) at vbuf through M1, A2 reads N2 against N1; N1 is parked in power-down
+xa1 vdd vss pdi pdb na1 vbuf in a1out n2 trip_a1
 xa2 vdd vss pdb na2 in n2 cmp trip_a2
 
 * receivers, XOR steering, wake hold, output

@@ -43,15 +43,15 @@ C {lab_pin.sym} 620 170 0 1 {name=l17 lab=s1}
 C {lab_pin.sym} 580 200 0 0 {name=l18 lab=inn}
 C {lab_pin.sym} 620 230 0 1 {name=l19 lab=x2}
 C {lab_pin.sym} 620 200 0 1 {name=l20 lab=vdd}
-T {60 um2 each for 0.3 mV pair offset, weak inversion} 660 190 0 0 0.2 0.2 {}
+T {60 um2 each, about 0.4 mV pair offset, weak inversion} 660 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 420 400 0 0 {name=R1 w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 420 370 0 1 {name=l21 lab=x1}
 C {lab_pin.sym} 420 430 0 1 {name=l22 lab=vss}
 C {sg13g2_pr/rppd.sym} 620 400 0 0 {name=R2 w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 620 370 0 1 {name=l23 lab=x2}
 C {lab_pin.sym} 620 430 0 1 {name=l24 lab=vss}
-T {250 kohm loads, gain about 8.5 and no clamping} 660 390 0 0 0.2 0.2 {}
-T {poly loads avoid the NMOS load offset, whose gate area would not fit 20 fF} 660 410 0 0 0.2 0.2 {}
+T {250 kohm poly loads, gain about 8.5 with no clamping} 660 390 0 0 0.2 0.2 {}
+T {NMOS diode loads of equal offset would need about 20 um2 of gate on each node.} 660 410 0 0 0.2 0.2 {}
 
 T {second stage} 880 -80 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MT2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

@@ -16,6 +16,7 @@ C {opin.sym} -1400 -700 0 0 {name=p8 lab=nb_buf}
 C {opin.sym} -1400 -660 0 0 {name=p9 lab=nb_a1}
 C {opin.sym} -1400 -620 0 0 {name=p10 lab=nb_a2}
 C {opin.sym} -1400 -580 0 0 {name=p11 lab=ihold}
+C {ipin.sym} -1400 -540 0 0 {name=p12 lab=vbias}
 T {reference input} -960 -1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 -900 0 0 {name=MCUT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -880 -930 0 1 {name=l1 lab=iref}
@@ -145,8 +146,9 @@ C {lab_pin.sym} 320 90 0 1 {name=l89 lab=copy_5}
 C {lab_pin.sym} 280 120 0 0 {name=l90 lab=nbias}
 C {lab_pin.sym} 320 150 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 320 120 0 1 {name=l92 lab=vss}
-T {drain-matching amplifiers: ia sits near 0.13 V at the slow corners, where MA is
-not saturated, so R holds ref_drain at ia and B holds copy_drain at ref_drain} 840 -1100 0 0 0.3 0.3 {}
+T {drain-matching amplifiers: ia sits about 70 mV below vbias, where MA is barely
+saturated at the slow corners, so R holds ref_drain at vbias and B holds copy_drain
+at ref_drain. R must not sense ia itself: the ladder sets ia, and that loop latches} 840 -1100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -960 0 0 {name=MTR l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -990 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 880 -960 0 0 {name=l94 lab=pd}
@@ -164,12 +166,12 @@ C {lab_pin.sym} 920 -670 0 1 {name=l103 lab=ref_cascode}
 C {lab_pin.sym} 920 -700 0 1 {name=l104 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -820 0 0 {name=MSR1 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1170 -850 0 1 {name=l105 lab=r_tail}
-C {lab_pin.sym} 1130 -820 0 0 {name=l106 lab=ia}
+C {lab_pin.sym} 1130 -820 0 0 {name=l106 lab=vbias}
 C {lab_pin.sym} 1170 -790 0 1 {name=l107 lab=r_sense}
 C {lab_pin.sym} 1170 -820 0 1 {name=l108 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -700 0 0 {name=MSR2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1170 -730 0 1 {name=l109 lab=r_sense}
-C {lab_pin.sym} 1130 -700 0 0 {name=l110 lab=ia}
+C {lab_pin.sym} 1130 -700 0 0 {name=l110 lab=vbias}
 C {lab_pin.sym} 1170 -670 0 1 {name=l111 lab=r_mirror}
 C {lab_pin.sym} 1170 -700 0 1 {name=l112 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 -560 0 0 {name=MOR2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

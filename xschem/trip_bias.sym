@@ -44,5 +44,8 @@ T {nb_a2} 75 54 0 1 0.2 0.2 {}
 B 5 97.5 97.5 102.5 102.5 {name=ihold dir=out}
 L 7 80 100 100 100 {}
 T {ihold} 75 94 0 1 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=vbias dir=in}
+L 7 -100 100 -80 100 {}
+T {vbias} -75 94 0 0 0.2 0.2 {}
 T {@symname} -50 -10 0 0 0.2 0.2 {}
 T {@name} -50 10 0 0 0.2 0.2 {}

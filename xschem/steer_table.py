@@ -1,0 +1,82 @@
+"""trip_steer device table, gate by gate. xschem/steer_sheet.py types it out as the schematic."""
+N = dict(w=0.3, l=0.13)     # logic NMOS: shortest L leaks least
+P = dict(w=0.5, l=0.3)      # logic PMOS: L 0.3u cuts off-leakage 8x against 0.13u
+PORTS = ("vdd vss pd_in a5 a4 a3 a2 a1 a0 b5 b4 b3 b2 b1 b0 cmp ihold pd pdb hold en_a en_an en_b en_bn "
+         "sa5 sa4 sa3 sa2 sa1 sa0 da5 da4 da3 da2 da1 da0 sb5 sb4 sb3 sb2 sb1 sb0 db5 db4 db3 db2 db1 db0 out").split()
+devs = []      # (name, kind, pins dict, params dict)
+groups = []    # (title, comment, [device names])
+
+def nmos(name, d, g, s, w=None, l=None, ng=1):
+    devs.append((name, "n", dict(D=d, G=g, S=s, B="vss"), dict(w=w or N["w"], l=l or N["l"], ng=ng))); return name
+def pmos(name, d, g, s, w=None, l=None, ng=1):
+    devs.append((name, "p", dict(D=d, G=g, S=s, B="vdd"), dict(w=w or P["w"], l=l or P["l"], ng=ng))); return name
+def cap(name, top, bot, w, l):
+    devs.append((name, "c", dict(c0=top, c1=bot), dict(w=w, l=l))); return name
+
+def inv(name, a, y, wn=None, wp=None, ln=None, lp=None):
+    return [pmos(f"P{name}", y, a, "vdd", wp, lp), nmos(f"N{name}", y, a, "vss", wn, ln)]
+def nor2(name, a, b, y, wn=None, wp=None, lp=None):
+    m = f"{name.lower()}_m"
+    return [pmos(f"P{name}A", m, a, "vdd", wp, lp), pmos(f"P{name}B", y, b, m, wp, lp),
+            nmos(f"N{name}A", y, a, "vss", wn), nmos(f"N{name}B", y, b, "vss", wn)]
+def nand2(name, a, b, y, wn=None, wp=None):
+    m = f"{name.lower()}_m"
+    return [pmos(f"P{name}A", y, a, "vdd", wp), pmos(f"P{name}B", y, b, "vdd", wp),
+            nmos(f"N{name}A", y, a, m, wn), nmos(f"N{name}B", m, b, "vss", wn)]
+def rx_nor(name, a, y, keep):
+    top, mid = f"{name.lower()}_s", f"{name.lower()}_m"
+    return [pmos(f"P{name}D", top, top, "vdd", 0.15, 1.0), pmos(f"P{name}A", mid, a, top, 0.15, 1.0),
+            pmos(f"P{name}K", mid, keep, "vdd", 0.15, 1.0), pmos(f"P{name}B", y, "pd", mid, 0.3, 0.5),
+            nmos(f"N{name}A", y, a, "vss"), nmos(f"N{name}B", y, "pd", "vss")]
+def xor2(name, a, b, y):
+    an, bn, pu = f"{name.lower()}_an", f"{name.lower()}_bn", f"{name.lower()}_pu"
+    d1, d2 = f"{name.lower()}_d1", f"{name.lower()}_d2"
+    return (inv(f"{name}A", a, an) + inv(f"{name}B", b, bn) +
+            [pmos(f"P{name}1", pu, a, "vdd", 0.3), pmos(f"P{name}2", pu, b, "vdd", 0.3),
+             pmos(f"P{name}3", y, an, pu, 0.3), pmos(f"P{name}4", y, bn, pu, 0.3),
+             nmos(f"N{name}1", y, a, d1), nmos(f"N{name}2", d1, b, "vss"),
+             nmos(f"N{name}3", y, an, d2), nmos(f"N{name}4", d2, bn, "vss")])
+
+# power-down receiver
+groups.append(("pd receiver", "pd_in may sit 0.24 V under vdd. The diode drops the source of PRX below pd_in, so PRX is off in power-down, and the keeper restores the full level once pd is low.",
+    [pmos("PRXD", "rx_s", "rx_s", "vdd", 0.15, 1.0), pmos("PRX", "pd_inb", "pd_in", "rx_s", 0.15, 1.0),
+     pmos("PRXK", "pd_inb", "pd", "vdd", 0.15, 1.0), nmos("NRX", "pd_inb", "pd_in", "vss", 0.6, 0.13)]))
+groups.append(("pd, pdb drivers", "pd and pdb go to every block clamp",
+    inv("PD", "pd_inb", "pd", wp=0.6) + inv("PDB", "pd", "pdb", wp=0.6)))
+
+# code receivers
+for bus, s, d in (("a", "sa", "da"), ("b", "sb", "db")):
+    for i in range(5, -1, -1):
+        groups.append((f"{bus}{i} receiver", "",
+            rx_nor(f"{d.upper()}{i}", f"{bus}{i}", f"{d}{i}", f"{s}{i}") + nor2(f"{s.upper()}{i}", f"{d}{i}", "pd", f"{s}{i}", wp=0.3, lp=0.5)))
+
+# decision
+groups.append(("tie-offs", "Two separate tie nets, one per XOR gate",
+    [nmos("NTIEBUF", "tie_buf", "vdd", "vss"), pmos("PTIEINV", "tie_inv", "vss", "vdd")]))
+groups.append(("decision gate", "",
+    inv("CMPN", "cmp", "cmp_n") + nor2("CMPG", "cmp_n", "hold", "cmp_g")))
+groups.append(("XOR as buffer", "", xor2("XBUF", "cmp_g", "tie_buf", "x_buf")))
+groups.append(("XOR as inverter", "", xor2("XINV", "cmp_g", "tie_inv", "x_inv")))
+groups.append(("ladder enables", "", nor2("ENA", "x_buf", "pd", "en_a", wn=0.45, wp=0.45) + nor2("ENB", "x_inv", "pd", "en_b", wn=0.45, wp=0.45)
+    + nor2("ENAN", "en_a", "pd", "en_an") + nor2("ENBN", "en_b", "pd", "en_bn")))
+groups.append(("output buffer", "", inv("OUT1", "en_b", "out_n") + inv("OUT2", "out_n", "out")))
+
+# wake hold
+groups.append(("wake hold timer", "",
+    [nmos("NRST", "ihold", "pd", "vss", 0.5, 0.13), cap("CHOLD", "ihold", "vss", 22.5e-6, 22.5e-6)]
+    + [pmos("PDET1", "det_n", "ihold", "vdd", 1.0, 0.5), nmos("NDET1A", "det_n", "ihold", "det_m", 0.15, 0.13),
+       nmos("NDET1B", "det_m", "ihold", "vss", 0.15, 0.13), pmos("PDETK", "ihold", "det_n", "vdd", 0.15, 1.0)]
+    + inv("DET2", "det_n", "det") + nand2("HOLD", "det", "pdb", "hold", wn=0.6, wp=0.6)))
+
+def spice(name="trip_steer", over={}):
+    out = [f".subckt {name} " + " ".join(PORTS)]
+    for n, k, pins, par in devs:
+        par = dict(par); par.update(over.get(n, {}))
+        if k == "c":
+            out.append(f"X{n} {pins['c0']} {pins['c1']} cap_cmim w={par['w']} l={par['l']} m=1")
+        else:
+            model = "sg13_lv_nmos" if k == "n" else "sg13_lv_pmos"
+            out.append(f"X{n} {pins['D']} {pins['G']} {pins['S']} {pins['B']} {model} w={par['w']}u l={par['l']}u ng={par['ng']} m=1")
+    out.append(".ends")
+    return "\n".join(out) + "\n"
+
