@@ -39,7 +39,7 @@ C {lab_pin.sym} -880 -620 0 1 {name=l12 lab=vss}
 T {wide, so V_GS stays low and the
 amplifier keeps 0.15 V of headroom} -750 -650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 -480 0 0 {name=MR1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -880 -510 0 1 {name=l13 lab=ref_drain}
+C {lab_pin.sym} -880 -510 0 1 {name=l13 lab=ref_stack}
 C {lab_pin.sym} -920 -480 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} -880 -450 0 1 {name=l15 lab=ref_1}
 C {lab_pin.sym} -880 -480 0 1 {name=l16 lab=vss}
@@ -146,9 +146,10 @@ C {lab_pin.sym} 320 90 0 1 {name=l89 lab=copy_5}
 C {lab_pin.sym} 280 120 0 0 {name=l90 lab=nbias}
 C {lab_pin.sym} 320 150 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 320 120 0 1 {name=l92 lab=vss}
-T {drain-matching amplifiers: ia sits about 70 mV below vbias, where MA is barely
-saturated at the slow corners, so R holds ref_drain at vbias and B holds copy_drain
-at ref_drain. R must not sense ia itself: the ladder sets ia, and that loop latches} 840 -1100 0 0 0.3 0.3 {}
+T {drain-matching amplifiers: R holds ref_drain at vbias, and the replica below drops it by
+what an active ladder and its feed switch drop, so MR sees the V_DS that MA sees at a trip.
+B holds copy_drain at ref_stack. R must not sense ia itself: the ladder sets ia, and that
+loop latches with nbias high} 840 -1100 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -960 0 0 {name=MTR l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 -990 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 880 -960 0 0 {name=l94 lab=pd}
@@ -224,12 +225,12 @@ C {lab_pin.sym} 920 30 0 1 {name=l149 lab=copy_cascode}
 C {lab_pin.sym} 920 0 0 1 {name=l150 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -120 0 0 {name=MSB1 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1170 -150 0 1 {name=l151 lab=b_tail}
-C {lab_pin.sym} 1130 -120 0 0 {name=l152 lab=ref_drain}
+C {lab_pin.sym} 1130 -120 0 0 {name=l152 lab=ref_stack}
 C {lab_pin.sym} 1170 -90 0 1 {name=l153 lab=b_sense}
 C {lab_pin.sym} 1170 -120 0 1 {name=l154 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1150 0 0 0 {name=MSB2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1170 -30 0 1 {name=l155 lab=b_sense}
-C {lab_pin.sym} 1130 0 0 0 {name=l156 lab=ref_drain}
+C {lab_pin.sym} 1130 0 0 0 {name=l156 lab=ref_stack}
 C {lab_pin.sym} 1170 30 0 1 {name=l157 lab=b_mirror}
 C {lab_pin.sym} 1170 0 0 1 {name=l158 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 140 0 0 {name=MOB2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -360,3 +361,14 @@ C {lab_pin.sym} 2620 -110 0 1 {name=l247 lab=vss}
 C {lab_pin.sym} 2620 -140 0 1 {name=l248 lab=vss}
 T {switches 0.3u/0.13u cut the outputs in power-down,
 where the loads pull them to vdd} 2040 -60 0 0 0.2 0.2 {}
+T {ladder replica: two core units in series, gates on pdb, carry I_REF like an active ladder} -1160 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 -640 0 0 {name=MREP1 l=1.6u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1080 -670 0 1 {name=l901 lab=ref_drain}
+C {lab_pin.sym} -1120 -640 0 0 {name=l902 lab=pdb}
+C {lab_pin.sym} -1080 -610 0 1 {name=l903 lab=rep_mid}
+C {lab_pin.sym} -1080 -640 0 1 {name=l904 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 -540 0 0 {name=MREP2 l=1.6u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1080 -570 0 1 {name=l905 lab=rep_mid}
+C {lab_pin.sym} -1120 -540 0 0 {name=l906 lab=pdb}
+C {lab_pin.sym} -1080 -510 0 1 {name=l907 lab=ref_stack}
+C {lab_pin.sym} -1080 -540 0 1 {name=l908 lab=vss}
