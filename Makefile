@@ -46,7 +46,7 @@ check: generated netlists test signoff
 	@cat signoff/pending
 
 demo: netlists
-	signoff sim signoff/trip.toml hyst --corner tt
+	signoff sim signoff/trip.toml hyst --corner tt --samples 0
 	$(PYTHON) measure/plot.py hysteresis build/signoff/trip.sim.hyst/spec/hyst/tt/hyst.dat build/demo/hysteresis_tt.png
 
 clean:

@@ -1,57 +1,67 @@
 #!/usr/bin/env python3
 """Types out benches/dnl.sp (python3 benches/dnl_deck.py > benches/dnl.sp)."""
 
-SLOT = 8.0       # us per code
-START = 8.0      # us, first slot of ladder A, after the wake hold
-EDGE = 0.002     # us, code edges
-SAFE = 0.6       # uA, input held here while a code changes, beyond the other trip
-FAST = 0.05      # uA, the slow ramp starts this far inside the trip
-PAST = 0.03      # uA, and ends this far past it
+STEP = 2.0        # us per code
+MARGIN = 0.1      # uA, the input sits this far inside the active ladder's state
+SPAN = 1.1        # uA, calibration range, from MARGIN/2 so that it covers every code
+RAMP = 40.0       # us per calibration ramp (25 nA/us)
+WAKE = 8.0        # us, after the wake hold
 
 
-def word(name, sweep_start, fixed=31):
-    """PWL of each bit: code counts 0..63 from sweep_start, fixed before and after."""
-    codes = [(0.0, fixed)]
-    for code in range(64):
-        codes.append((sweep_start + code * SLOT, code))
-    codes.append((sweep_start + 64 * SLOT, fixed))
+def schedule():
+    """Times (us) of each phase: calibrate A, sweep A, turn to B, calibrate B, sweep B."""
+    t = {"cal_a": WAKE}
+    t["sweep_a"] = t["cal_a"] + RAMP + 4
+    t["turn"] = t["sweep_a"] + 64 * STEP
+    t["cal_b"] = t["turn"] + 12
+    t["sweep_b"] = t["cal_b"] + RAMP + 4
+    t["stop"] = t["sweep_b"] + 64 * STEP
+    return t
+
+
+def word(name, sweep):
+    """Each bit's PWL: code 0 until the sweep, then 0..63, 2 ns edges."""
     lines = []
     for bit in range(5, -1, -1):
-        points = []
-        level = (fixed >> bit) & 1
-        points.append(f"0 {{{level}*dvdd}}")
-        for when, code in codes[1:]:
+        points = ["0 0"]
+        level = 0
+        for code in range(1, 64):
             new = (code >> bit) & 1
             if new != level:
-                points.append(f"{when:g}u {{{level}*dvdd}} {when + EDGE:g}u {{{new}*dvdd}}")
+                when = sweep + code * STEP
+                points.append(f"{when:g}u {{{level}*dvdd}} {when + 0.002:g}u {{{new}*dvdd}}")
                 level = new
-        lines.append(f"v{name}{bit} d{name}{bit} 0 pwl({' '.join(points)})\nr{name}{bit} d{name}{bit} {name}{bit} 2k")
+        lines.append(f"v{name}{bit} d{name}{bit} 0 pwl({' '.join(points)})\n"
+                     f"r{name}{bit} d{name}{bit} {name}{bit} 2k")
     return "\n".join(lines)
 
 
-def signal(sweep_a, sweep_b):
-    points = [(0.0, -SAFE)]
-    for code in range(64):
-        t = sweep_a + code * SLOT
-        trip = (code + 1) / 64
-        points += [(t + 1, -SAFE), (t + 2.5, trip - FAST), (t + 6.5, trip + PAST), (t + SLOT, -SAFE)]
-    points += [(sweep_b - 2, -SAFE), (sweep_b - 1, SAFE)]
-    for code in range(64):
-        t = sweep_b + code * SLOT
-        trip = -(code + 1) / 64
-        points += [(t + 1, SAFE), (t + 2.5, trip + FAST), (t + 6.5, trip - PAST), (t + SLOT, SAFE)]
-    return " ".join(f"{t:g}u {value:.6g}" for t, value in points)
-
-
 def main():
-    sweep_a = START
-    sweep_b = START + 64 * SLOT + 8
-    stop = sweep_b + 64 * SLOT + 1
-    logic = ("v(sig) v(out) v(pd) v(vdd) v(dvdd) v(sweep) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) "
+    t = schedule()
+    a_hold = t["turn"] + 1      # a returns to 31 under a power-down pulse, and the wake selects ladder B
+    half = MARGIN / 2
+    signal = (f"0 {-half:g} {t['cal_a']:g}u {-half:g} {t['cal_a'] + RAMP:g}u {-half - SPAN:g} "
+              f"{t['cal_a'] + RAMP + 2:g}u {-MARGIN:g} {t['turn'] + 1:g}u {-MARGIN:g} {t['turn'] + 1.5:g}u 0.7 "
+              f"{t['turn'] + 9:g}u 0.7 {t['turn'] + 11:g}u {half:g} {t['cal_b']:g}u {half:g} {t['cal_b'] + RAMP:g}u {half + SPAN:g} "
+              f"{t['cal_b'] + RAMP + 2:g}u {MARGIN:g}")
+    phase = (f"0 0 {t['sweep_a'] - 0.5:g}u 0 {t['sweep_a'] - 0.498:g}u 1 {t['turn']:g}u 1 {t['turn'] + 0.002:g}u 2 "
+             f"{t['sweep_b'] - 0.5:g}u 2 {t['sweep_b'] - 0.498:g}u 3")
+    a_word = word("a", t["sweep_a"]).replace("pwl(0 0", "pwl(0 0", 1)
+    a_lines = []
+    for line in a_word.splitlines():
+        if line.startswith("va"):
+            bit = int(line[2])
+            high = (31 >> bit) & 1
+            last = (63 >> bit) & 1
+            line = line[:-1] + f" {a_hold:g}u {{{last}*dvdd}} {a_hold + 0.002:g}u {{{high}*dvdd}})"
+        a_lines.append(line)
+    logic = ("v(sig) v(out) v(pd) v(vdd) v(dvdd) v(phase) v(in) v(xdut.n2) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) "
              "v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)")
-    print(f"""* dnl: each ladder through its 64 codes, trips from the output edges on 20 nA/us ramps
-* Typed out by benches/dnl_deck.py. A code changes while the input sits {SAFE} uA beyond the
-* other trip, so no switch charge can flip the state, then the input ramps through the trip.
+    print(f"""* dnl: each ladder through its 64 codes, from the steps of its sum current with N1 held by A1
+* Typed out by benches/dnl_deck.py. The input sits {MARGIN:g} uA inside the active ladder's state, so
+* nothing flips while the codes step, and the current in M1 is read from N2 - N1 through M1's own
+* curve, which a slow ramp of the input at code 0 measures first in the same run. Ladder B is
+* selected by the first decision after a short power-down pulse, under which code a changes.
 .include spice/trip_top.spice
 .include benches/fixture.spice
 .param dvdd={{2.4-vdd}}
@@ -62,22 +72,23 @@ vdigital dvdd 0 {{dvdd}}
 xiref vddb 0 irefb iref_source
 viref irefb iref 0
 
-* photodiode signal in uA; sweep is 0 while ladder A is stepped, 1 for ladder B
-vsig sig 0 pwl({signal(sweep_a, sweep_b)})
+* photodiode signal in uA; phase 0 calibrates A, 1 steps A, 2 calibrates B, 3 steps B
+vsig sig 0 pwl({signal})
 xpd in 0 sig photodiode
-vsweep sweep 0 pwl(0 0 {sweep_b - 4:g}u 0 {sweep_b - 3.998:g}u 1)
+vphase phase 0 pwl({phase})
 
-vpd pdd 0 pwl(0 {{dvdd}} 2u {{dvdd}} 2.002u 0)
+vpd pdd 0 pwl(0 {{dvdd}} 2u {{dvdd}} 2.002u 0 {t['turn']:g}u 0 {t['turn'] + 0.002:g}u {{dvdd}}
++ {t['turn'] + 2:g}u {{dvdd}} {t['turn'] + 2.002:g}u 0)
 rpd pdd pd 2k
-{word("a", sweep_a)}
-{word("b", sweep_b)}
+{chr(10).join(a_lines)}
+{word("b", t["sweep_b"])}
 
 xdut vdd 0 iref in pd a5 a4 a3 a2 a1 a0 b5 b4 b3 b2 b1 b0 out trip_top
 xload dvdd 0 out logic_load
 
 .control
 save {logic}
-tran 20n {stop:g}u 0 100n
+tran 20n {t['stop']:g}u 0 100n
 set wr_singlescale
 set wr_vecnames
 wrdata dnl.dat {logic}

@@ -150,18 +150,56 @@ def supply(table, folder):
     figure("pd_na", 1e9 * np.trapezoid(current[down], t[down]) / np.ptp(t[down]))
 
 
+def ladder_levels(t, signal, difference, phase, code, calibrate, sweep):
+    """Sum current of each code, up to one offset, from N2 - N1 through M1's calibrated curve.
+
+    In the calibrate phase the input ramps at code 0, so the current in M1 is the input less one
+    fixed ladder current. In the sweep phase the input is fixed and each code holds for a while.
+    """
+    ramp = phase == calibrate
+    if not np.any(ramp):
+        raise trip.MeasureError(f"no calibration phase {calibrate}")
+    inside = np.nonzero(ramp)[0]
+    slope = np.sign(np.gradient(signal, t))[inside]
+    # the calibration is the longest stretch of the phase with the input moving one way
+    runs = np.split(inside, np.nonzero((np.diff(inside) != 1) | (np.diff(slope) != 0))[0] + 1)
+    runs = [run for run in runs if slope[np.searchsorted(inside, run[0])] != 0]
+    if not runs:
+        raise trip.MeasureError(f"the input never ramps in calibration phase {calibrate}")
+    longest = max(runs, key=lambda run: t[run[-1]] - t[run[0]])
+    span = longest[t[longest] > t[longest[0]] + 0.5e-6]
+    curve_v, curve_i = difference[span], signal[span]
+    order = np.argsort(curve_v)
+    if np.any(np.diff(curve_v[order]) <= 0):
+        curve_v, unique = np.unique(curve_v[order], return_index=True)
+        curve_i = curve_i[order][unique]
+    else:
+        curve_v, curve_i = curve_v[order], curve_i[order]
+    levels = []
+    for value in range(2 ** trip.CODE_BITS):
+        samples = np.nonzero((phase == sweep) & (code == value))[0]
+        if len(samples) < 2:
+            raise trip.MeasureError(f"code {value} is not held in sweep phase {sweep}")
+        # a code also shows for an instant while several bits switch, so take its longest hold
+        held = max(np.split(samples, np.nonzero(np.diff(samples) != 1)[0] + 1),
+                   key=lambda run: t[run[-1]] - t[run[0]])
+        settled = held[t[held] >= t[held[0]] + 0.75 * (t[held[-1]] - t[held[0]])]
+        reading = float(np.mean(difference[settled]))
+        if not curve_v[0] <= reading <= curve_v[-1]:
+            raise trip.MeasureError(f"code {value}: N2 - N1 of {reading * 1e3:.2f} mV is outside the calibration")
+        levels.append(float(np.interp(reading, curve_v, curve_i)))
+    return np.array(levels)
+
+
 def dnl(table, folder):
     run = Run(table)
-    sweep = trip.column(table, "sweep") > 0.5
+    phase = np.rint(trip.column(table, "phase")).astype(int)
+    difference = trip.column(table, "n2") - trip.column(table, "in")
     a_code = trip.code_word([trip.column(table, f"a{b}") for b in BITS], run.dvdd)
     b_code = trip.code_word([trip.column(table, f"b{b}") for b in BITS], run.dvdd)
-    for name, direction, second, code in (("alpha_lsb", +1, False, a_code), ("beta_lsb", -1, True, b_code)):
-        times = [when for when, edge in run.edges if edge == direction
-                 and bool(np.interp(when, run.t, sweep) > 0.5) == second]
-        codes = [int(code[np.searchsorted(run.t, when)]) for when in times]
-        if codes != list(range(2 ** trip.CODE_BITS)):
-            raise trip.MeasureError(f"{name}: the trips came at codes {codes}, not once at each of 0 to 63")
-        levels = np.abs(np.interp(times, run.t, run.signal))
+    alpha = -ladder_levels(run.t, run.signal, difference, phase, a_code, 0, 1)
+    beta = ladder_levels(run.t, run.signal, difference, phase, b_code, 2, 3)
+    for name, levels in (("alpha_lsb", alpha), ("beta_lsb", beta)):
         figure(name, trip.dnl(levels))
 
 

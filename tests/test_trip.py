@@ -192,3 +192,47 @@ def test_unknown_bench():
     result = subprocess.run([sys.executable, str(ROOT / "measure" / "post.py"), "nosuch"],
                             capture_output=True, text=True)
     assert result.returncode != 0
+
+
+# ladder levels from N2 - N1 through a calibrated M1 curve
+
+from measure import post as bench_post  # noqa: E402
+
+
+def m1_curve(current):
+    # a soft, nonlinear M1: about 70 mV per uA with some curvature
+    return 0.07 * current + 0.01 * current * np.abs(current)
+
+
+@pytest.mark.parametrize("wide", [7, 45])
+def test_ladder_levels_recover_a_wide_step(wide):
+    step = 0.015625
+    sums = step * (np.arange(64) + 1)
+    sums[wide:] += 0.5 * step
+    t_cal = np.linspace(0, 40e-6, 4001)
+    cal_signal = -0.05 - 1.1 * t_cal / 40e-6
+    t_sweep = 44e-6 + np.arange(64 * 20) * 0.1e-6
+    code = np.repeat(np.arange(64), 20)
+    sweep_current = -0.1 - sums[code]
+    t = np.concatenate([t_cal, t_sweep])
+    signal = np.concatenate([cal_signal, np.full_like(t_sweep, -0.1)])
+    current = np.concatenate([cal_signal - sums[0], sweep_current])
+    difference = -m1_curve(current)
+    phase = np.concatenate([np.zeros_like(t_cal), np.ones_like(t_sweep)]).astype(int)
+    codes = np.concatenate([np.zeros_like(t_cal, dtype=int), code])
+    levels = -bench_post.ladder_levels(t, signal, difference, phase, codes, 0, 1)
+    assert np.diff(levels) == pytest.approx(np.diff(sums), abs=2e-4)
+    mean = (sums[-1] - sums[0]) / 63
+    assert trip.dnl(levels) == pytest.approx(1.5 * step / mean - 1, abs=0.02)
+
+
+def test_ladder_levels_refuse_a_reading_outside_the_calibration():
+    t = np.linspace(0, 10e-6, 101)
+    signal = -0.1 - 0.1 * t / 10e-6
+    phase = np.zeros(101, dtype=int)
+    t2 = 12e-6 + np.arange(64 * 4) * 0.1e-6
+    difference = np.concatenate([-m1_curve(signal), np.full_like(t2, 0.5)])
+    with pytest.raises(trip.MeasureError):
+        bench_post.ladder_levels(np.concatenate([t, t2]), np.concatenate([signal, np.full_like(t2, -0.1)]),
+                           difference, np.concatenate([phase, np.ones_like(t2, dtype=int)]),
+                           np.concatenate([phase, np.repeat(np.arange(64), 4)]), 0, 1)

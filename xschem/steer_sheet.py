@@ -31,7 +31,8 @@ NOTES = {
     "wake hold timer": ["MIM 22.5 um square (0.76 pF) charged by ihold from 0 V, so hold lasts C*Vth/I.",
                         "A wide PMOS over a weak NMOS stack sets a high threshold that rises with vdd,",
                         "which partly cancels the MIM corner (small C at ff and 1.32 V).",
-                        "MPDETK snaps ihold to vdd after the trip to end the crowbar current."],
+                        "No keeper: ihold goes on to vdd on its own current, which turns MPDET1 off.",
+                        "A keeper that snapped ihold up made ngspice's step control collapse at the trip."],
 }
 
 lines = ["v {xschem version=3.4.8RC file_version=1.3}", "G {}", "K {}", "V {}", "S {}", "E {}",

@@ -65,7 +65,7 @@ groups.append(("output buffer", "", inv("OUT1", "en_b", "out_n") + inv("OUT2", "
 groups.append(("wake hold timer", "",
     [nmos("NRST", "ihold", "pd", "vss", 0.5, 0.13), cap("CHOLD", "ihold", "vss", 22.5e-6, 22.5e-6)]
     + [pmos("PDET1", "det_n", "ihold", "vdd", 1.0, 0.5), nmos("NDET1A", "det_n", "ihold", "det_m", 0.15, 0.13),
-       nmos("NDET1B", "det_m", "ihold", "vss", 0.15, 0.13), pmos("PDETK", "ihold", "det_n", "vdd", 0.15, 1.0)]
+       nmos("NDET1B", "det_m", "ihold", "vss", 0.15, 0.13)]
     + inv("DET2", "det_n", "det") + nand2("HOLD", "det", "pdb", "hold", wn=0.6, wp=0.6)))
 
 def spice(name="trip_steer", over={}):

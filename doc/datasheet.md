@@ -1,0 +1,70 @@
+# descant-trip datasheet
+
+descant-trip is a current-mode Schmitt trigger for the decision stage of an optical remote-control
+receiver on IHP SG13G2. The photodiode current flows into `in`. The output rises when the current
+exceeds +αI_REF and falls when it drops below −βI_REF, with α = (a+1)/64 and β = (b+1)/64 set by two
+6-bit MOSFET-only current dividers. It runs from 1.08 to 1.32 V at −40 to 85 °C with I_REF = 1 uA,
+and it is built from sg13_lv devices, rppd resistors and MIM capacitors.
+
+## How it works
+
+A1 holds the summing node N1 at V'_BIAS (0.21 to 0.34 V) by driving N2 through M1, two core units in
+series with their gates on, so N2 − N1 is the current that the ladders and the photodiode leave over,
+divided by g1 (about 14 uS at tt). A2 reads its sign. Two matched XOR gates, one wired as a buffer
+and one as an inverter, select ladder A while `out` is low and ladder B while it is high. Ladder A
+sinks αI_REF from N1 and ladder B sources βI_REF into it, so the selected ladder always pushes N2 the
+way the decision went. The feed of the idle ladder is steered into V'_BIAS, which keeps both feed
+mirrors saturated.
+
+The ladders, their feed switches and M1 are all one unit (W = 0.2 um, L = 1.6 um). Each ladder
+divides its feed exactly as long as its sum and dump lines sit at one potential, which A1 and the
+V_BIAS buffer provide. The C_f zero across M1 gives A1's loop its phase margin with the 5 pF
+photodiode on N1.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| iref | in | 1 uA into the pin from a source of at least 0.5 Gohm; cut in power-down, so the pin rests at vdd |
+| in | analog | photodiode current, positive into the pin; parked at vss in power-down |
+| pd | in | power-down, active high |
+| a[5:0], b[5:0] | in | codes of α and β |
+| out | out | decision, low in power-down and during the wake hold |
+
+The digital inputs may come from a supply of 1.08 to 1.32 V that is not tied to vdd. Every input is
+received by a gate on vdd, and both switches of each ladder pair are driven from vdd logic.
+
+## Programming and power-down
+
+| a (or b) | α (or β) | Trip (I_REF = 1 uA) |
+|---|---|---|
+| 0 | 1/64 | 15.6 nA |
+| 15 | 1/4 | 250 nA |
+| 31 | 1/2 | 500 nA |
+| 47 | 3/4 | 750 nA |
+| 63 | 1 | 1000 nA |
+
+Codes must change only while pd is high. A code change while running injects switch charge into N1
+and can latch a false edge. After pd falls, `out` stays low and ladder A stays selected for the wake
+hold (about 1.5 to 2.5 us, timed by a MIM capacitor charged from the bias), so that the biases, V'_BIAS
+and N1 settle before the first decision. The first correct decision comes within 5 us of pd falling.
+
+## Characteristics
+
+RESULTS
+
+## Limitations and open items
+
+- Every figure is from the schematic with estimated wire loads. The core is not drawn yet, so nothing
+  is extracted, and the Verilog-A model and the control logic (trip_ctrl) are not built.
+- The ladder unit is small to keep gate leakage out of the ladder at the fast corner (see the design
+  note on ladder gate leakage). Its matching is about 2.5% per unit, which we estimate gives random
+  DNL near 0.4 LSB (1 sigma) at the step to code 32. The DNL figures below have no mismatch.
+- M1 reaches only about 2.3 uA at ss_hot, so at code 63 with a 1.5 I_REF peak A1 runs out of range
+  near the peak. The sine bench prints N2's minimum (n2_min).
+- A1's phase margin comes from a resistor in series with its Miller capacitor, not from the second
+  pole at three times the GBW that the plan asked for.
+- The two regulating amplifiers in trip_bias take their tail current from a long PMOS whose gate is
+  on pd, not from I_REF. Their current sets only their speed, but the block is not biased from I_REF
+  alone as the plan intended.
