@@ -44,8 +44,8 @@ plan and the specification.
      - With a small positive input through power-down, N1 floats up past V'_BIAS, A2 reads high
        first on release, ladder B turns on and the output latches high below the upper trip.
      - serious
-     - N1 is parked at vss in power-down by a small NMOS in A1, so A1 starts by driving N2 high and
-       A2 reads low.
+     - N1 is parked at vss in power-down by a small NMOS stack in A1, and the wake hold of R2-1 keeps
+       ladder A selected until N1 has settled.
      - wake (cases +1.5, -1.5, +0.5 alpha and -0.5 beta times I_REF)
    * - 4
      - An ideal 1 uA source keeps flowing into a cut iref pin, so pd_na reads 1 uA or the run does
@@ -116,13 +116,15 @@ plan and the specification.
    * - R2-1
      - Both codes 63 and I_IN = +0.9 uA. When pd falls the park switch opens while the biases are
        still charging, the photocurrent lifts N1 well above the still-low vbuf, and at code 63 no
-       ladder ties N1 to vbuf. A1 wakes, drives N2 below N1, out rises and latches.
+       ladder ties N1 to vbuf. A1 wakes, drives N2 below N1, out rises and latches. The case held:
+       with N1 parked through a wake hold, the wake bench at tt latched high at +0.5 alpha and
+       +0.9 alpha times I_REF at code 31 as N1 settled after the park let go.
      - serious
-     - A wake hold in trip_steer keeps N1 parked and both ladders idle for about 2 us after pd falls,
-       timed by a MIM capacitor charged from the bias, so A1, vbuf and the biases are up before N1
-       is let go.
-     - wake (cases at 0.9 of the upper trip at codes 31 and 63, and 0.9 of the lower at 63, under the
-       row wake_near_trip)
+     - For a hold of about 2 us after pd falls, timed by a MIM capacitor charged from the bias,
+       trip_steer gates cmp low ahead of the two XOR gates, so ladder A stays selected and out stays
+       low while the biases start and A1 settles N1. N1 is parked only in power-down.
+     - wake (the four locked cases, and 0.9 of the upper trip at codes 31 and 63 and 0.9 of the lower
+       at 63 under the row wake_near_trip); func at alpha = beta = 1/64
    * - R2-2
      - Codes and pd come from a digital supply that is not tied to vdd. A code inverter alone drives
        one switch of a pair at 1.32 V and the other at 1.08 V, which costs 1.6 LSB of DNL, and an

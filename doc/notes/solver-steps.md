@@ -1,24 +1,33 @@
-# ngspice step collapse at fast decisions
+# ngspice step collapse at the wake-hold detector
 
-Whole-circuit transients stopped with "timestep too small" at a few moments: first at the end of the
-wake hold (while N1 was still parked through the hold), and later in the dnl bench where the output
-flipped on a slow ramp at small codes. The trouble node ngspice named was the diode node of the
-bench's I_REF mirror, or the iref pin itself when that mirror was replaced by an ideal source for a
-test. We did not find a circuit fault behind it. The biases, vbuf, N1 and N2 were steady up to the
-failing step, and the same decks ran through with a smaller maximum step.
+Whole-circuit transients stopped with "timestep too small" at a few moments: at the end of the wake
+hold, and in the dnl bench when a decision came at the end of a hold or on certain ramps. ngspice
+named the diode node of the bench's I_REF mirror as the trouble node, or the iref pin when the mirror
+was replaced by an ideal source for a test, but those nodes were steady to six digits up to the
+failing step. Saving every node around one failure at tt showed that the nodes moving fastest were
+the wake-hold detector's: its timer node was ramping through the first inverter's threshold while the
+keeper PMOS fed the inverter's output back onto the timer node, a regenerative snap.
 
-These are the settings that were tried on a 23 us deck that repeats the dnl failure at tt (code 2 of
-ladder B):
+These settings were tried first, on a 23 us deck that repeats one failure (gear, reltol 1e-4):
 
-| Options on top of gear, reltol 1e-4, chgtol 1e-16 | Result |
+| Change | Result |
 |---|---|
-| none | fails at 15.8 us |
-| 1 pF on the mirror's diode node, 50 fF on iref, 50 ns maximum step | fail |
-| trtol 1 | passes, but the whole dnl deck took over 15 minutes |
-| trtol 3 | passes in 25 s |
-| maxord 1 | passes in 124 s |
-| trapezoidal integration | passes in 18 s |
+| chgtol 1e-16, rshunt 1e12 | still fails |
+| 1 pF on the mirror's diode node, 50 fF on iref, 50 ns maximum step | still fails |
+| maxord 2, KLU, pivrel 1e-6 | still fails on the full deck |
+| trtol 1 or 3 | passes the short deck, but the old full dnl deck (128 flips) ran for over 15 minutes |
+| trapezoidal integration | passes the short deck, fails the full one |
 
-chgtol 1e-16 and rshunt 1e12 (needed for the power-down operating point at ss_cold) stay in every
-configuration. The choice between trtol 3 and trapezoidal integration was made on the full dnl deck
-and is the one in signoff/trip.toml.
+The keeper was removed from trip_steer. The timer node now rises on to vdd on ihold alone, which turns
+the detector's PMOS off, so there is still no static current, only the detector's crossbar current
+while the ramp passes its threshold, once per wake. With it gone, dnl ran at tt, ss_cold and ff_hot
+and wake at tt with no failure (`signoff sim`). The dnl bench also changed so that it has no decision
+flip on a ramp at all (see the note on the dnl bench).
+
+chgtol 1e-16 stays in the configuration. rshunt 1e12 stays too, because the power-down operating point
+at ss_cold does not converge without it.
+
+The hyst deck then stopped in the same way at its slow lower trip (1 nA/us) at tt, ss_cold and ff_hot
+and in 12 of 30 mismatch samples. On that deck at tt, gear with trtol 3 ran through in 18 s, while a
+50 ns maximum step, maxord 2, trapezoidal integration and the default chgtol all still failed. trtol 3
+is now in the configuration for every bench.
