@@ -24,8 +24,16 @@ xb b5 b4 b3 b2 b1 b0 0 code_word level={dvdd} first=15 second=0 tchange=218u
 xdut vdd 0 iref in pd a5 a4 a3 a2 a1 a0 b5 b4 b3 b2 b1 b0 out trip_top
 xload dvdd 0 out logic_load
 
+* watchdog: total swing of out, in volts (four edges make about 4.8 V)
+* The run stops once out has swung through three times that, as an oscillating circuit would,
+* and the edges that never came are then counted as missing.
+bswing 0 swing i = abs(ddt(v(out)))
+cswing swing 0 1
+rswing swing 0 1e12
+
 .control
-save v(sig) v(out) v(pd) v(vdd) v(dvdd) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
+save v(swing) v(sig) v(out) v(pd) v(vdd) v(dvdd) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
+stop when v(swing) > 15
 tran 20n 440u 0 100n
 set wr_singlescale
 set wr_vecnames

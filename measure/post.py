@@ -58,7 +58,8 @@ def figure(name, value):
 def func(table, folder):
     run = Run(table)
     expected = trip.ideal_edges(run.t, run.signal, run.alpha * trip.I_REF_UA, run.beta * trip.I_REF_UA, run.active)
-    if len(expected) < 4:
+    # A run that the deck's watchdog stopped early is short, but its extra edges still count.
+    if len(expected) < 4 and len(run.edges) <= len(expected):
         raise trip.MeasureError(f"the stimulus crosses the trips only {len(expected)} times")
     figure("wrong_edges", trip.wrong_edges(run.edges, expected, run.t, run.signal, 0.1 * trip.I_REF_UA))
 

@@ -236,3 +236,17 @@ def test_ladder_levels_refuse_a_reading_outside_the_calibration():
         bench_post.ladder_levels(np.concatenate([t, t2]), np.concatenate([signal, np.full_like(t2, -0.1)]),
                            difference, np.concatenate([phase, np.ones_like(t2, dtype=int)]),
                            np.concatenate([phase, np.repeat(np.arange(64), 4)]), 0, 1)
+
+
+def test_func_stopped_early_while_oscillating(tmp_path):
+    # the deck's watchdog stops an oscillating run before the first trip is reached
+    lines = (CASES / "func_good.dat").read_text().splitlines()
+    header, rows = lines[0], [row.split() for row in lines[1:61]]
+    for k, row in enumerate(rows):
+        if k > 10:
+            row[2] = "1.2" if (k // 2) % 2 else "0"
+    (tmp_path / "func.dat").write_text(header + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
+    result = subprocess.run([sys.executable, str(ROOT / "measure" / "post.py"), "func", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert float(result.stdout.split(" = ")[1]) >= 10

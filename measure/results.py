@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""Results table by corner from a signoff run: python3 measure/results.py [values.csv]."""
+import csv
+import sys
+from collections import defaultdict
+
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+
+# row, short name, limit, which value is the worst
+ROWS = [
+    ("function", "Wrong edges, whole circuit", "0", max),
+    ("hysteresis_width", "Hysteresis width error (% of I_REF)", "±3", lambda values: max(values, key=abs)),
+    ("centre_shift_sigma", "Centre shift, sigma of 30 samples (% of I_REF)", "4", max),
+    ("dnl_alpha", "Ladder A worst DNL (LSB)", "0.5", max),
+    ("dnl_beta", "Ladder B worst DNL (LSB)", "0.5", max),
+    ("upper_trip_move_20k", "Upper trip move at 20 kHz (% of αI_REF)", "10", max),
+    ("lower_trip_move_20k", "Lower trip move at 20 kHz (% of βI_REF)", "10", max),
+    ("wake", "Wake to a correct decision (us)", "5", max),
+    ("wake_near_trip", "Wake at 0.9 of a trip (us)", "5 (own row)", max),
+    ("active_current", "Active supply current (uA)", "80 at tt", max),
+    ("powerdown_current", "Power-down current (nA)", "100 at ff_hot", max),
+    ("a1_phase_margin", "A1 loop phase margin, worst code (deg)", "≥ 50", min),
+    ("buffer_phase_margin", "Buffer phase margin, worst code (deg)", "≥ 50", min),
+    ("feed_sink_headroom", "Ladder A feed sink V_DS (mV)", "≥ 100 (own row)", min),
+]
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else "build/signoff/trip/spec/values.csv"
+    found = defaultdict(list)
+    try:
+        with open(path) as handle:
+            for record in csv.DictReader(handle):
+                corner = record["where"].split()[0]
+                found[(record["row"], corner)].append(float(record["value"]))
+    except FileNotFoundError:
+        sys.exit(f"{path}: no such file; run signoff first")
+    print("| Figure | " + " | ".join(CORNERS) + " | Limit |")
+    print("|---|" + "---|" * (len(CORNERS) + 1))
+    for row, name, limit, worst in ROWS:
+        cells = []
+        for corner in CORNERS:
+            values = found.get((row, corner))
+            cells.append(f"{worst(values):.3g}" if values else "")
+        print(f"| {name} | " + " | ".join(cells) + f" | {limit} |")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
