@@ -31,3 +31,7 @@ The hyst deck then stopped in the same way at its slow lower trip (1 nA/us) at t
 and in 12 of 30 mismatch samples. On that deck at tt, gear with trtol 3 ran through in 18 s, while a
 50 ns maximum step, maxord 2, trapezoidal integration and the default chgtol all still failed. trtol 3
 is now in the configuration for every bench.
+
+With trtol 3 every bench ran at every corner except hyst at ss_cold, which stopped at 119.5 us. On
+that deck trtol 2 ran through in 20 s, while trtol 3 with maxord 2 or a 50 ns maximum step did not,
+and trtol 5 stopped later. trtol 2 is in the configuration now.

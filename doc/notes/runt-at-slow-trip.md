@@ -1,0 +1,15 @@
+# Runt pulse at a slow trip at ff_hot
+
+On the hyst bench's 1 nA/us ramp at ff_hot, `out` rises, falls 13 ns later, and rises again 3 ns after
+that, at both trips. At the other corners, and on the faster ramps of the func and sine benches, the
+output switches once.
+
+At 1 nA/us A2 switches with only microvolts of overdrive. The positive feedback that makes the
+decision stick comes from swapping the ladders, and it reaches N2 only through A1's loop, about 80 ns
+(C_f over g1). Until then any kick on N2 or N1 (switch charge from the feed steering, A2's own
+kickback) can turn A2 back for a moment. ff_hot has the fastest A2 and the smallest g1 margin.
+
+This is not fixed yet. Two ways are open: a small built-in hysteresis in A2's first stage (each mV
+costs about 14 nA of width at tt), or a short hold-off in trip_steer that keeps a new decision for a
+fixed time longer than the swap. The hysteresis row at ff_hot stays on the pending list until then.
+Run: `signoff run signoff/trip.toml`, hyst at ff_hot.
