@@ -37,6 +37,6 @@ stop when v(swing) > 15
 tran 20n 440u 0 100n
 set wr_singlescale
 set wr_vecnames
-wrdata func.dat v(sig) v(out) v(pd) v(vdd) v(dvdd) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
+wrdata func.dat v(swing) v(sig) v(out) v(pd) v(vdd) v(dvdd) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
 .endc
 .end

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from measure import trip  # noqa: E402
 
 BITS = range(5, -1, -1)
+WATCHDOG_VOLTS = 15  # the func deck stops once out has swung through this much in all
 
 
 def load(folder, bench):
@@ -58,10 +59,15 @@ def figure(name, value):
 def func(table, folder):
     run = Run(table)
     expected = trip.ideal_edges(run.t, run.signal, run.alpha * trip.I_REF_UA, run.beta * trip.I_REF_UA, run.active)
-    # A run that the deck's watchdog stopped early is short, but its extra edges still count.
-    if len(expected) < 4 and len(run.edges) <= len(expected):
+    wrong = trip.wrong_edges(run.edges, expected, run.t, run.signal, 0.1 * trip.I_REF_UA)
+    # The deck's watchdog stops a run whose output keeps switching. Such a run is short, so at
+    # least the edge it was waiting for is missing as well.
+    if "swing" in table and table["swing"][-1] > WATCHDOG_VOLTS:
+        figure("wrong_edges", max(wrong, 1))
+        return
+    if len(expected) < 4:
         raise trip.MeasureError(f"the stimulus crosses the trips only {len(expected)} times")
-    figure("wrong_edges", trip.wrong_edges(run.edges, expected, run.t, run.signal, 0.1 * trip.I_REF_UA))
+    figure("wrong_edges", wrong)
 
 
 def static_trips(run, stop):

@@ -52,20 +52,13 @@ def crossings(t, y, level, direction=0):
 
 
 def logic_edges(t, v, high):
-    """Edges of a logic waveform as (time at half swing, +1 or -1).
+    """Edges of a logic waveform as (time at half swing, +1 or -1), every crossing counted.
 
-    A Schmitt reading at 30% and 70% of the high level keeps a slow or ringing edge from counting twice.
+    A runt pulse that crosses half swing counts twice, as a logic input would see it.
     """
-    state = v[0] > 0.5 * high
-    edges = []
-    for k in range(1, len(v)):
-        if not state and v[k] > 0.7 * high:
-            state = True
-            edges.append((crossings(t[:k + 1], v[:k + 1], 0.5 * high, +1)[-1], +1))
-        elif state and v[k] < 0.3 * high:
-            state = False
-            edges.append((crossings(t[:k + 1], v[:k + 1], 0.5 * high, -1)[-1], -1))
-    return edges
+    edges = [(when, +1) for when in crossings(t, v, 0.5 * high, +1)]
+    edges += [(when, -1) for when in crossings(t, v, 0.5 * high, -1)]
+    return sorted(edges)
 
 
 def level_of(t, v, high):

@@ -241,10 +241,13 @@ def test_ladder_levels_refuse_a_reading_outside_the_calibration():
 def test_func_stopped_early_while_oscillating(tmp_path):
     # the deck's watchdog stops an oscillating run before the first trip is reached
     lines = (CASES / "func_good.dat").read_text().splitlines()
-    header, rows = lines[0], [row.split() for row in lines[1:61]]
+    header, rows = "v(swing) " + lines[0], [row.split() for row in lines[1:61]]
     for k, row in enumerate(rows):
         if k > 10:
             row[2] = "1.2" if (k // 2) % 2 else "0"
+        row.insert(0, f"{0.6 * max(0, k - 10):g}")
+    header = " ".join([header.split()[1], header.split()[0]] + header.split()[2:])
+    rows = [[row[1], row[0]] + row[2:] for row in rows]
     (tmp_path / "func.dat").write_text(header + "\n" + "\n".join(" ".join(row) for row in rows) + "\n")
     result = subprocess.run([sys.executable, str(ROOT / "measure" / "post.py"), "func", str(tmp_path)],
                             capture_output=True, text=True)

@@ -27,12 +27,19 @@ While `out` is low, ladder A sinks αI_REF from N1, so `out` rises when the phot
 
 ## Results
 
+Worst value at each corner, from the schematic (leaf netlists with estimated wire loads at the top
+level). Nothing is drawn or extracted yet. The figures come from `signoff run signoff/trip.toml`, run
+by `.ci/run` (`make check`) in a fresh clone of commit COMMIT, and the table was made from that run's
+values with `python3 measure/results.py`. Corners: tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot
+(1.08 V, 85 C), ff_hot (1.32 V, 85 C).
+
 RESULTS_TABLE
 
-Every figure above is from the schematic (leaf netlists with estimated wire loads at the top level),
-made by `signoff run signoff/trip.toml` as run by `make check`. Nothing is drawn or extracted yet, and
-the Verilog-A model and the control logic are not built. Open rows, with their figures and reasons,
-are in `signoff/pending`, which `make check` prints.
+The last line of that run is SIGNOFF OPEN: everything that failed is on the pending list. Two rows are
+missed on transistors. The hysteresis width at ff_hot reads -100% because the output gives a 13 ns
+runt pulse at each trip on the 1 nA/us ramp, and ladder A's feed sink keeps only 93 mV of V_DS at
+ss_hot. The Verilog-A model, the control logic and the drawn core are not built, so their rows are
+open too. `signoff/pending` has every open item with its figure and reason, and `make check` prints it.
 
 ## Ports
 
@@ -53,7 +60,7 @@ is received by a gate on vdd.
     make demo     # the whole circuit at typical: hysteresis loop at α = β = 1/2, trips printed, PNG in build/demo
     make check    # netlists from source, pytest, signoff run on each configuration, then signoff/pending
 
-`make check` is the test command; `.ci/run` installs what it uses and calls it. CI_TIME
+`make check` is the test command, and `.ci/run` installs what it uses and calls it. CI_TIME
 
 The project needs `signoff`, the sign-off command installed on the machine, as well as ngspice 45,
 xschem and the IHP SG13G2 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is
