@@ -132,6 +132,7 @@ plan and the specification.
      - serious
      - Every input is received by a gate on vdd (code bits by a NOR with power-down, so an off PMOS
        at V_SG = 0 is in each pull-up stack in power-down), and both switches of a pair are driven
-       from vdd logic.
+       from vdd logic. The case held by analysis (one supply per corner hides it), and no run with
+       plain code inverters was made.
      - every bench drives the inputs from a digital supply at the opposite extreme (2.4 V - vdd),
        so dnl and supply run at 1.32 V against 1.08 V and the reverse

@@ -31,7 +31,7 @@ def main(argv):
     try:
         with open(path) as handle:
             for record in csv.DictReader(handle):
-                corner = record["where"].split()[0]
+                corner = record["where"].split()[0].rstrip(",")
                 found[(record["row"], corner)].append(float(record["value"]))
     except FileNotFoundError:
         sys.exit(f"{path}: no such file; run signoff first")

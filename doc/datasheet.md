@@ -52,10 +52,40 @@ and N1 settle before the first decision. The first correct decision comes within
 
 ## Characteristics
 
-RESULTS
+Worst value at each corner, from the schematic, from `signoff run signoff/trip.toml` as run by
+`.ci/run` in a fresh clone of commit 94fb907 (table by `python3 measure/results.py`).
+
+| Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
+|---|---|---|---|---|---|
+| Wrong edges, whole circuit | 0 | 0 | 0 | 1 | 0 |
+| Hysteresis width error (% of I_REF) | 0.161 | 0.139 | 0.168 | -100 | ±3 |
+| Centre shift, sigma of 30 samples (% of I_REF) | 1.38 |  |  |  | 4 |
+| Ladder A worst DNL (LSB) | 0.0677 | 0.169 | 0.0636 | 0.173 | 0.5 |
+| Ladder B worst DNL (LSB) | 0.115 | 0.291 | 0.255 | 0.251 | 0.5 |
+| Upper trip move at 20 kHz (% of αI_REF) | 5.3 | 5.41 | 7.52 | 5.35 | 10 |
+| Lower trip move at 20 kHz (% of βI_REF) | 5.62 | 5.63 | 7.65 | 5.7 | 10 |
+| Wake to a correct decision (us) | 2.14 | 2.34 | 2.83 | 1.99 | 5 |
+| Wake at 0.9 of a trip (us) | 1.31 | 1.34 | 2.44 | 1.32 | 5 (own row) |
+| Active supply current (uA) | 45.3 |  |  |  | 80 at tt |
+| Power-down current (nA) |  |  |  | 35.5 | 100 at ff_hot |
+| A1 loop phase margin, worst code (deg) | 72.4 | 81.4 | 77.5 | 65.4 | ≥ 50 |
+| Buffer phase margin, worst code (deg) | 87 | 96.1 | 89.8 | 78 | ≥ 50 |
+| Ladder A feed sink V_DS (mV) | 144 | 103 | 92.8 | 183 | ≥ 100 (own row) |
+
+The centre shift is the sigma of 30 fixed-seed mismatch samples at tt. The ff_hot entries for wrong
+edges and width are the runt pulse described below. Other figures from the same run: I_REF source
+resistance of the bench 1.1 to 2.4 Gohm, N2's minimum under the 20 kHz sine 53 mV at ss_hot, and the
+unity-gain crossings of A1's loop 6 to 9 MHz and of the buffer's 0.96 to 1.4 MHz.
+
+![Hysteresis loop at tt, alpha = beta = 1/2](plots/hysteresis_tt.png)
 
 ## Limitations and open items
 
+- At ff_hot the output gives a 13 ns runt pulse at a slow trip (1 nA/us) and chatters at one trip of
+  the 5 kHz triangle, because A2 flips back once before the ladder swap reaches N2 through A1. This is
+  not fixed. tt, ss_cold and ss_hot switch cleanly.
+- Ladder A's feed sink keeps 93 mV of V_DS at ss_hot against the 100 mV planned. A replica of the
+  ladder's drop in trip_bias keeps the feed matched there all the same.
 - Every figure is from the schematic with estimated wire loads. The core is not drawn yet, so nothing
   is extracted, and the Verilog-A model and the control logic (trip_ctrl) are not built.
 - The ladder unit is small to keep gate leakage out of the ladder at the fast corner (see the design
