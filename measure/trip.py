@@ -61,11 +61,6 @@ def logic_edges(t, v, high):
     return sorted(edges)
 
 
-def level_of(t, v, high):
-    """Logic level (0 or 1) of a waveform at each sample, read at half swing."""
-    return (v > 0.5 * high).astype(int)
-
-
 def code_word(bits, high):
     """Integer code from bit waveforms given MSB first."""
     if len(bits) != CODE_BITS:
