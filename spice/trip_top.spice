@@ -10,7 +10,7 @@ xsplit vdd vss iref in pd a5 a4 a3 a2 a1 a0 b5 b4 b3 b2 b1 b0 out n2 n2 vbuf vbu
 + a1out n2 bufout vbuf
 
 * bias, V_BIAS and its buffer
-xbias vdd vss iref pdi pdb ia ib nbuf na1 na2 ihold vbias trip_bias
+xbias vdd vss iref pdi pdb ia ib nbuf na1 na2 ihold vbias irail ioff trip_bias
 xvbias vdd vss pdb vbias trip_vbias
 xbuf vdd vss pdb nbuf vbias vbuf bufout trip_buf
 
@@ -23,8 +23,8 @@ xsteer vdd vss pd a5 a4 a3 a2 a1 a0 b5 b4 b3 b2 b1 b0 cmp ihold pdi pdb hold
 + en_a en_an en_b en_bn sa5 sa4 sa3 sa2 sa1 sa0 da5 da4 da3 da2 da1 da0
 + sb5 sb4 sb3 sb2 sb1 sb0 db5 db4 db3 db2 db1 db0 out trip_steer
 
-* ladders, feed steering and M1; their fixed gates follow pdb, so they do not leak in power-down
-xcore pdb vss in n2 vbuf ia ib en_a en_an en_b en_bn
+* ladders, feed steering and M1; ladder gates on vgl, M1 on pdb, so neither leaks in power-down
+xcore pdb vgl vss in n2 vbuf ia ib en_a en_an en_b en_bn
 + sa5 sa4 sa3 sa2 sa1 sa0 da5 da4 da3 da2 da1 da0
 + sb5 sb4 sb3 sb2 sb1 sb0 db5 db4 db3 db2 db1 db0 trip_core
 

@@ -17,6 +17,8 @@ C {opin.sym} -1400 -660 0 0 {name=p9 lab=nb_a1}
 C {opin.sym} -1400 -620 0 0 {name=p10 lab=nb_a2}
 C {opin.sym} -1400 -580 0 0 {name=p11 lab=ihold}
 C {ipin.sym} -1400 -540 0 0 {name=p12 lab=vbias}
+C {opin.sym} -1400 -500 0 0 {name=p13 lab=irail}
+C {opin.sym} -1400 -460 0 0 {name=p14 lab=ioff}
 T {reference input} -960 -1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 -900 0 0 {name=MCUT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -880 -930 0 1 {name=l1 lab=iref}
@@ -372,3 +374,25 @@ C {lab_pin.sym} -1080 -570 0 1 {name=l905 lab=rep_mid}
 C {lab_pin.sym} -1120 -540 0 0 {name=l906 lab=pdb}
 C {lab_pin.sym} -1080 -510 0 1 {name=l907 lab=ref_stack}
 C {lab_pin.sym} -1080 -540 0 1 {name=l908 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2850 -960 0 0 {name=MPR1 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2870 -990 0 1 {name=l901 lab=vdd}
+C {lab_pin.sym} 2830 -960 0 0 {name=l902 lab=pbias}
+C {lab_pin.sym} 2870 -930 0 1 {name=l903 lab=irail_mid}
+C {lab_pin.sym} 2870 -960 0 1 {name=l904 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2850 -840 0 0 {name=MPR2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2870 -870 0 1 {name=l905 lab=irail_mid}
+C {lab_pin.sym} 2830 -840 0 0 {name=l906 lab=pbias}
+C {lab_pin.sym} 2870 -810 0 1 {name=l907 lab=irail}
+C {lab_pin.sym} 2870 -840 0 1 {name=l908 lab=vdd}
+T {2u wide for about 1 uA into the ladder gate rail} 3000 -930 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -960 0 0 {name=MPO1 l=8u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 -990 0 1 {name=l909 lab=vdd}
+C {lab_pin.sym} 3080 -960 0 0 {name=l910 lab=pbias}
+C {lab_pin.sym} 3120 -930 0 1 {name=l911 lab=ioff_mid}
+C {lab_pin.sym} 3120 -960 0 1 {name=l912 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -840 0 0 {name=MPO2 l=1u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 -870 0 1 {name=l913 lab=ioff_mid}
+C {lab_pin.sym} 3080 -840 0 0 {name=l914 lab=pbias}
+C {lab_pin.sym} 3120 -810 0 1 {name=l915 lab=ioff}
+C {lab_pin.sym} 3120 -840 0 1 {name=l916 lab=vdd}
+T {0.45u wide for about 0.26 uA into the hold-off timer} 3250 -930 0 0 0.2 0.2 {}

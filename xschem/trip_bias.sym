@@ -47,5 +47,11 @@ T {ihold} 75 94 0 1 0.2 0.2 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=vbias dir=in}
 L 7 -100 100 -80 100 {}
 T {vbias} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=irail dir=out}
+L 7 -100 120 -80 120 {}
+T {irail} -75 114 0 0 0.2 0.2 {}
+B 5 97.5 117.5 102.5 122.5 {name=ioff dir=out}
+L 7 80 120 100 120 {}
+T {ioff} 75 114 0 1 0.2 0.2 {}
 T {@symname} -50 -10 0 0 0.2 0.2 {}
 T {@name} -50 10 0 0 0.2 0.2 {}

@@ -14,6 +14,9 @@ L 4 -70 260 -70 -260 {}
 B 5 -42.5 -282.5 -37.5 -277.5 {name=on dir=in}
 L 7 -40 -280 -40 -260 {}
 T {on} -37 -256 0 0 0.15 0.15 {}
+B 5 -2.5 -282.5 2.5 -277.5 {name=vgl dir=in}
+L 7 0 -280 0 -260 {}
+T {vgl} 3 -256 0 0 0.15 0.15 {}
 B 5 -42.5 277.5 -37.5 282.5 {name=vss dir=inout}
 L 7 -40 280 -40 260 {}
 T {vss} -37 244 0 0 0.15 0.15 {}

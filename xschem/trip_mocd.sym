@@ -11,9 +11,9 @@ L 4 -70 -170 70 -170 {}
 L 4 70 -170 70 170 {}
 L 4 70 170 -70 170 {}
 L 4 -70 170 -70 -170 {}
-B 5 -42.5 -192.5 -37.5 -187.5 {name=on dir=in}
+B 5 -42.5 -192.5 -37.5 -187.5 {name=vgl dir=in}
 L 7 -40 -190 -40 -170 {}
-T {on} -37 -166 0 0 0.15 0.15 {}
+T {vgl} -37 -166 0 0 0.15 0.15 {}
 B 5 -42.5 187.5 -37.5 192.5 {name=vss dir=inout}
 L 7 -40 190 -40 170 {}
 T {vss} -37 154 0 0 0.15 0.15 {}

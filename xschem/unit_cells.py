@@ -10,12 +10,15 @@ from pathlib import Path
 HERE = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
 HEADER = "v {xschem version=3.4.8RC file_version=1.3}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
-# Core unit: 28 uS at tt near 0.3 V (19 uS at ss_hot), so a ladder is 14 uS from
-# its feed and M1 (two units) is g1. The area is kept small on purpose: at ff_hot
-# the thin oxide leaks about 0.7 nA/um2 from the vdd gates into the ladder nodes,
-# which gave 4.8 LSB of DNL with a 1u/8u unit and 0.32 LSB with this one.
-UNIT_W = "0.2u"
-UNIT_L = "1.6u"
+# Core unit, the one device of both ladders, the feed switches and M1. Ladder gates sit on
+# the rail vgl, about 0.5 V above vbuf, so the thin oxide tunnels about 30 times less than at
+# vdd and the unit can be sized for matching: about 1% of conductance (1 sigma) at 5.8 um2.
+# The layout script reads these two values from here.
+UNIT_W = "1.2u"
+UNIT_L = "4.8u"
+
+# M1 is this many units in series, gates on vdd, so g1 stays near 15 uS at tt.
+M1_UNITS = 4
 
 
 class Sheet:
@@ -39,6 +42,14 @@ class Sheet:
         self.label(x + 20, y, "vss", 1)
         if note:
             self.text(note, x - 60, y + 45)
+
+    def quad(self, name, x, y, drain, gate, source, note=None):
+        """Four units in series-parallel: the W/L of one unit with half its spread."""
+        for branch in "ab":
+            middle = f"{name.lower()}{branch}"
+            self.nmos(f"{name}{branch}1", x + (0 if branch == "a" else 100), y, drain, gate, middle,
+                      note if branch == "a" else None)
+            self.nmos(f"{name}{branch}2", x + (0 if branch == "a" else 100), y + 70, middle, gate, source)
 
     def pin(self, kind, net, x, y):
         self.count += 1
@@ -98,31 +109,30 @@ BITS = range(5, -1, -1)
 
 def mocd():
     """Six-bit MOSFET-only current divider: alpha = (b + 1)/64 of the current at top."""
-    sheet = Sheet("trip_mocd: 6-bit MOSFET-only current divider, one unit everywhere")
+    sheet = Sheet("trip_mocd: 6-bit MOSFET-only current divider of core units")
     sheet.text("Every branch is a leg and the conducting switch in series (W/2L), every rung one unit,", 0, -120)
-    sheet.text("so each node looks like one unit and halves its current. Legs and rungs have their gates on",
-               0, -100)
-    sheet.text("'on', which is vdd while running and vss in power-down, where the thin oxide would leak.", 0, -80)
-    ports = [("ipin", n) for n in ["top", "sum", "dump"] + [f"s{b}" for b in BITS] + [f"d{b}" for b in BITS]]
-    ports = [("ipin", "on"), ("iopin", "vss")] + [("iopin", n) if n in ("top", "sum", "dump") else (k, n)
-                                                 for k, n in ports]
+    sheet.text("so each node looks like one unit and halves its current. Every gate is on the rail vgl or a", 0, -100)
+    sheet.text("code switch driven from it. Leg 5, its switches and rung 5 are four units each (quad).", 0, -80)
+    ports = [("ipin", "vgl"), ("iopin", "vss")] + [("iopin", n) for n in ("top", "sum", "dump")]
+    ports += [("ipin", f"s{b}") for b in BITS] + [("ipin", f"d{b}") for b in BITS]
     for k, (kind, net) in enumerate(ports):
         sheet.pin(kind, net, -200, 20 * k)
 
     for column, bit in enumerate(BITS):
-        x = 200 * column
+        x = 300 * column
         node = "top" if bit == 5 else f"n{bit}"
         leg = f"k{bit}"
-        sheet.nmos(f"Ml{bit}", x, 0, node, "on", leg, "leg" if bit == 5 else None)
-        sheet.nmos(f"Ms{bit}", x, 150, leg, f"s{bit}", "sum", "to sum" if bit == 5 else None)
-        sheet.nmos(f"Md{bit}", x, 300, leg, f"d{bit}", "dump", "to dump" if bit == 5 else None)
+        place = sheet.quad if bit == 5 else sheet.nmos
+        place(f"Ml{bit}", x, 0, node, "vgl", leg, "leg" if bit == 5 else None)
+        place(f"Ms{bit}", x, 200, leg, f"s{bit}", "sum", "to sum" if bit == 5 else None)
+        place(f"Md{bit}", x, 400, leg, f"d{bit}", "dump", "to dump" if bit == 5 else None)
         if bit > 0:
-            sheet.nmos(f"Mr{bit}", x + 100, 450, node, "on", f"n{bit - 1}",
-                       "rung: one unit, so the next node also looks like one unit" if bit == 5 else None)
+            place(f"Mr{bit}", x + 150, 600, node, "vgl", f"n{bit - 1}",
+                  "rung: one unit, so the next node also looks like one unit" if bit == 5 else None)
 
-    x = 200 * 6
-    sheet.nmos("Mlt", x, 0, "n0", "on", "kt", "termination leg")
-    sheet.nmos("Mst", x, 150, "kt", "on", "sum", "always to sum, the +1 of b + 1")
+    x = 300 * 6
+    sheet.nmos("Mlt", x, 0, "n0", "vgl", "kt", "termination leg")
+    sheet.nmos("Mst", x, 200, "kt", "vgl", "sum", "always to sum, the +1 of b + 1")
     sheet.write(HERE / "trip_mocd.sch")
     mocd_symbol(HERE / "trip_mocd.sym")
 
@@ -131,44 +141,46 @@ def mocd_symbol(path):
     return symbol(path,
                   left=[("top", "inout"), ("sum", "inout"), ("dump", "inout")]
                   + [(f"s{b}", "in") for b in BITS] + [(f"d{b}", "in") for b in BITS],
-                  right=[], top=[("on", "in")], bottom=[("vss", "inout")])
+                  right=[], top=[("vgl", "in")], bottom=[("vss", "inout")])
 
 
 def core():
-    sheet = Sheet("trip_core: ladders A and B, feed steering and M1, all one unit")
+    sheet = Sheet("trip_core: ladders A and B, feed steering and M1, all of one unit")
     sheet.text("Ladder A sinks alpha I_REF from in, ladder B sources beta I_REF into it. The idle feed goes", 0, -120)
     sheet.text("to vbuf so both feed mirrors stay saturated and vbuf sees only a (alpha + beta) I_REF step.", 0, -100)
-    sheet.text("Every gate that is not a switch sits on 'on' (vdd running, vss in power-down).", 0, -80)
-    names = (["on", "vss", "in", "n2", "vbuf", "fa", "fb", "en_a", "en_an", "en_b", "en_bn"]
+    sheet.text("Ladder gates are on vgl. M1 has its gates on 'on' (vdd running, vss in power-down).", 0, -80)
+    names = (["on", "vgl", "vss", "in", "n2", "vbuf", "fa", "fb", "en_a", "en_an", "en_b", "en_bn"]
              + [f"sa{b}" for b in BITS] + [f"da{b}" for b in BITS]
              + [f"sb{b}" for b in BITS] + [f"db{b}" for b in BITS])
     for k, net in enumerate(names):
-        sheet.pin("iopin" if 0 < k < 7 else "ipin", net, -200, 20 * k)
+        sheet.pin("iopin" if 1 < k < 8 else "ipin", net, -200, 20 * k)
 
     for row, (ladder, feed) in enumerate((("a", "fa"), ("b", "fb"))):
         y = 300 * row
         top = f"t{ladder}"
         sheet.nmos(f"Mf{ladder}", 0, y, feed, f"en_{ladder}", top,
-                   "feed to ladder: a unit, so the ladder is W/2L" if row == 0 else None)
+                   "feed to ladder: one unit" if row == 0 else None)
         sheet.nmos(f"Mi{ladder}", 200, y, feed, f"en_{ladder}n", "vbuf",
                    "idle feed into vbuf" if row == 0 else None)
         x0, y0 = 600, 300 + 450 * row
         sheet.instance("trip_mocd", f"xl{ladder}", x0, y0)
-        nets = {"top": top, "sum": "in", "dump": "vbuf", "on": "on", "vss": "vss"}
+        nets = {"top": top, "sum": "in", "dump": "vbuf", "vgl": "vgl", "vss": "vss"}
         nets.update({f"s{b}": f"s{ladder}{b}" for b in BITS})
         nets.update({f"d{b}": f"d{ladder}{b}" for b in BITS})
         for pin, (x, y) in mocd_symbol(None).items():
             sheet.label(x0 + x, y0 + y, nets[pin], 0 if x < 0 else 1)
 
-    sheet.nmos("Mm1a", 1000, 0, "n2", "on", "m1", "M1: two units in series, g1 about 14 uS at tt")
-    sheet.nmos("Mm1b", 1000, 150, "m1", "on", "in")
+    chain = ["n2"] + [f"m1_{k}" for k in range(1, M1_UNITS)] + ["in"]
+    for k in range(M1_UNITS):
+        sheet.nmos(f"Mm1{chr(ord('a') + k)}", 1000, 150 * k, chain[k], "on", chain[k + 1],
+                   f"M1: {M1_UNITS} units in series, g1 about 15 uS at tt" if k == 0 else None)
     sheet.write(HERE / "trip_core.sch")
     symbol(HERE / "trip_core.sym",
            left=[(n, "inout") for n in ["in", "n2", "vbuf", "fa", "fb"]]
            + [(n, "in") for n in ["en_a", "en_an", "en_b", "en_bn"]],
            right=[(f"sa{b}", "in") for b in BITS] + [(f"da{b}", "in") for b in BITS]
            + [(f"sb{b}", "in") for b in BITS] + [(f"db{b}", "in") for b in BITS],
-           top=[("on", "in")], bottom=[("vss", "inout")])
+           top=[("on", "in"), ("vgl", "in")], bottom=[("vss", "inout")])
 
 
 if __name__ == "__main__":
