@@ -6,7 +6,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
   --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 PYTHON ?= python3
 
-CELLS := trip_bias trip_vbias trip_buf trip_a1 trip_a2 trip_steer trip_mocd trip_core
+CELLS := trip_bias trip_vbias trip_rail trip_buf trip_a1 trip_a2 trip_steer trip_mocd trip_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

@@ -10,9 +10,10 @@ xsplit vdd vss iref in pd a5 a4 a3 a2 a1 a0 b5 b4 b3 b2 b1 b0 out n2 n2 vbuf vbu
 + a1out n2 bufout vbuf
 
 * bias, V_BIAS and its buffer
-xbias vdd vss iref pdi pdb ia ib nbuf na1 na2 ihold vbias irail ioff trip_bias
+xbias vdd vss iref pdi pdb ia ib nbuf na1 na2 ihold vbias vgl ioff trip_bias
 xvbias vdd vss pdb vbias trip_vbias
 xbuf vdd vss pdb nbuf vbias vbuf bufout trip_buf
+xrail vbuf vss pdi vgl trip_rail
 
 * A1 holds N1 (in) at vbuf through M1, A2 reads N2 against N1; N1 is parked in power-down
 xa1 vdd vss pdi pdb na1 vbuf in a1out n2 trip_a1
@@ -34,6 +35,7 @@ cw_in in vss 60f
 cw_n2 n2 vss 40f
 cw_vbuf vbuf vss 60f
 cw_vbias vbias vss 10f
+cw_vgl vgl vss 60f
 cw_ia ia vss 20f
 cw_ib ib vss 20f
 cw_cmp cmp vss 10f
