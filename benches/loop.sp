@@ -28,6 +28,11 @@ iza 0 n2 dc 0 ac 0
 vzb vbuf bufout dc 0 ac 0
 izb 0 vbuf dc 0 ac 0
 
+* KLU for the operating point: with SPARSE, Newton chatters at A2's second-stage node at small
+* codes (it sits off the rail with about 1 mV at A2's input) and ngspice falls back to a transient op.
+* KLU converges there directly, to within 0.3 uV of that transient op.
+.option klu
+
 .control
 alter vza ac = 1
 ac dec 20 1k 1g
