@@ -5,13 +5,16 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) \
   --tcl 'set undo_type memory; set top_is_subckt 1; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem'
 PYTHON ?= python3
+# KLayout's Python module lives in the EDA tools' own interpreter
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 CELLS := trip_bias trip_vbias trip_rail trip_buf trip_a1 trip_a2 trip_steer trip_mocd trip_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists generated test signoff check demo clean ladder-sweep
+.PHONY: all netlists layout generated test signoff check demo clean ladder-sweep
 
 all: netlists
 
@@ -24,6 +27,15 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@! grep -n 'IS MISSING' $@ || { echo "$@: a symbol was not found"; rm -f $@; exit 1; }
 
 build/xschem/trip_core.spice: xschem/trip_mocd.sch xschem/trip_mocd.sym
+
+layout: build/layout/trip_core.gds
+
+build/layout/trip_core.gds: layout/trip_core.tcl xschem/unit_cells.py
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/trip_core.tcl > magic.log 2>&1 \
+	  || { cat magic.log; exit 1; }
+	@grep '^trip_core:' build/layout/magic.log
+	@test -s $@ || { echo "$@ was not written"; exit 1; }
 
 # typed-out schematics and decks must equal what their scripts write
 generated:
@@ -38,7 +50,7 @@ generated:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: generated netlists test signoff
