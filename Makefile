@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout generated test signoff check demo clean ladder-sweep
+.PHONY: all netlists layout rules layout-plot generated test signoff check demo clean ladder-sweep
 
 all: netlists
 
@@ -37,6 +37,14 @@ build/layout/trip_core.gds: layout/trip_core.tcl xschem/unit_cells.py
 	@grep '^trip_core:' build/layout/magic.log
 	@test -s $@ || { echo "$@ was not written"; exit 1; }
 
+# LU.b and wide-metal spacing, measured by our own script as well as by the kit's deck
+rules: build/layout/trip_core.gds
+	$(KLAYOUT_PYTHON) layout/rules.py $<
+
+# datasheet picture, committed with its generator
+layout-plot: build/layout/trip_core.gds
+	$(KLAYOUT_PYTHON) layout/plot.py $< doc/plots/trip_core_layout.png
+
 # typed-out schematics and decks must equal what their scripts write
 generated:
 	@rm -rf build/generated && mkdir -p build/generated
@@ -53,7 +61,7 @@ test:
 signoff: netlists layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: generated netlists test signoff
+check: generated netlists test rules signoff
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending
 
