@@ -202,10 +202,13 @@ proc draw {sizes} {
     foreach name [dict keys $units] {
         if {![dict exists $place $name]} { error "$name has no cell" }
     }
-    foreach cell_uv $spare {
-        if {abs([lindex $cell_uv 0]) != $columns / 2 - 0.5} {
-            error "a spare cell away from the side columns cannot reach vss"
-        }
+
+    # Spare cells inside the array hold dummies wired like live units, all on vss.
+    set count 0
+    foreach uv $spare {
+        dict set units dummy_$count {vss vss vss}
+        dict set place dummy_$count $uv
+        incr count
     }
 
     load trip_core
@@ -227,10 +230,6 @@ proc draw {sizes} {
     dict for {name uv} $place {
         lassign $uv u v
         dict set cell_of [list [expr {int($u + $columns / 2.0)}] [expr {int($v + $rows / 2.0)}]] $name
-    }
-    foreach uv $spare {
-        lassign $uv u v
-        lappend dummies [list [expr {int($u + $columns / 2.0)}] [expr {int($v + $rows / 2.0)}]]
     }
 
     dict for {key name} $cell_of {
@@ -294,7 +293,7 @@ proc draw {sizes} {
         rect psc [expr {$x1 + 250}] [expr {$y1 + 250}] [expr {$x2 - 250}] [expr {$y2 - 250}]
     }
 
-    # Dummies: every terminal on Metal1 to the ring or to the next dummy out
+    # Ring dummies: every terminal on Metal1 to the ring
     foreach cell_cr $dummies {
         lassign $cell_cr c r
         lassign [cell_origin $c $r $pitch_x $pitch_y] x0 y0
@@ -303,8 +302,6 @@ proc draw {sizes} {
         set y1 [expr {$y0 + $cell_y1}]
         set y2 [expr {$y0 + $cell_y2}]
         if {$c < 0} { set x1 [expr {$inner_x1 - 200}] }
-        if {$c == 0} { set x1 [expr {-$pitch_x + $cell_x2}] }
-        if {$c == $columns - 1} { set x2 [expr {$columns * $pitch_x + $cell_x1}] }
         if {$c >= $columns} { set x2 [expr {$inner_x2 + 200}] }
         if {$r < 0} { set y1 [expr {$inner_y1 - 200}] }
         if {$r >= $rows} { set y2 [expr {$inner_y2 + 200}] }
@@ -370,6 +367,14 @@ proc draw {sizes} {
         }
     }
 
+    # vss track, where spare cells use one, down to the ring
+    if {[dict exists $track_y vss]} {
+        set y [dict get $track_y vss]
+        set x [expr {$outer_x1 + 300}]
+        rect via1 [expr {$x - 100}] [expr {$y - 100}] [expr {$x + 100}] [expr {$y + 100}]
+        rect metal1 [expr {$x - 150}] [expr {$y - 150}] [expr {$x + 150}] [expr {$outer_y1 + 400}]
+    }
+
     # Port labels on metal
     set index 0
     foreach net $ports {
@@ -389,7 +394,7 @@ proc draw {sizes} {
     # Summary for the build log
     set area [expr {($outer_x2 - $outer_x1) / 1000.0 * ($outer_y2 - $bank_bottom) / 1000.0}]
     puts "trip_core: unit W=$width L=$length, M1 $m1_units units, $live live units and\
-        [llength $dummies] dummies in $rows + 2 rows by $columns + 2 columns,\
+        [expr {[llength $dummies] + $count}] dummies in $rows + 2 rows by $columns + 2 columns,\
         [llength $order] tracks, [format %.0f $area] um2"
     foreach net $order {
         set twin [twin_of $net]
