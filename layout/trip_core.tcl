@@ -171,8 +171,15 @@ proc draw {sizes} {
         lappend slots [list [list $u $v] [list [expr {-$u}] [expr {-$v}]] \
             [list [expr {-$u}] $v] [list $u [expr {-$v}]]]
     }
+    # The termination switches are the one unit of each ladder without a point-symmetric
+    # partner, so they take the centre quartet, level with each other, beside the feed switches.
     set place [dict create]
-    set next 0
+    lassign [lindex $slots 0] a1 a2 b1 b2
+    dict set place Ma_St $a1
+    dict set place Mb_St $b1
+    dict set place Mb_f $a2
+    dict set place Ma_f $b2
+    set next 1
     foreach item [quartet_items] {
         lassign [lindex $slots $next] a1 a2 b1 b2
         dict set place [string map {% a} [lindex $item 0]] $a1
@@ -181,14 +188,6 @@ proc draw {sizes} {
         dict set place [string map {% b} [lindex $item 1]] $b2
         incr next
     }
-
-    # The always-on termination switches sit level with each other, as do the feed switches.
-    lassign [lindex $slots $next] a1 a2 b1 b2
-    dict set place Ma_St $a1
-    dict set place Mb_St $b1
-    dict set place Mb_f $a2
-    dict set place Ma_f $b2
-    incr next
     set spare {}
     foreach quartet [lrange $slots $next end] {
         lassign $quartet a1 a2 b1 b2
@@ -254,7 +253,7 @@ proc draw {sizes} {
             set high [expr {max($tap_x, [lindex $bar 1])}]
             rect metal2 [expr {$low - 150}] [expr {$tap_y - 100}] [expr {$high + 150}] [expr {$tap_y + 100}]
             rect via2 [expr {$lane - 100}] [expr {$tap_y - 100}] [expr {$lane + 100}] [expr {$tap_y + 100}]
-            dict lappend lanes_of $net [list $lane $tap_y]
+            dict lappend lanes_of $net [list $lane $tap_y $name]
         }
 
         # gate: stacked vias on the contact row
@@ -263,7 +262,7 @@ proc draw {sizes} {
         rect via1 [expr {$gate_lane - 100}] [expr {$tap_y - 100}] [expr {$gate_lane + 100}] [expr {$tap_y + 100}]
         rect metal2 [expr {$gate_lane - 380}] [expr {$tap_y - 100}] [expr {$gate_lane + 380}] [expr {$tap_y + 100}]
         rect via2 [expr {$gate_lane - 100}] [expr {$tap_y - 100}] [expr {$gate_lane + 100}] [expr {$tap_y + 100}]
-        dict lappend lanes_of $gate [list $gate_lane $tap_y]
+        dict lappend lanes_of $gate [list $gate_lane $tap_y $name]
     }
 
     # Substrate tie ring
@@ -402,6 +401,19 @@ proc draw {sizes} {
             puts [format "  %-8s %-8s %8.2f um each" $net $twin [expr {[dict get $wire $net] / 1000.0}]]
         }
     }
+
+    # Shared lines: the lanes that each ladder adds to them
+    foreach net {in vbuf vgl} {
+        set length [dict create a 0 b 0]
+        foreach tap [dict get $lanes_of $net] {
+            lassign $tap x top name
+            if {[regexp {^M([ab])_} $name -> ladder]} {
+                dict incr length $ladder [expr {$top - [dict get $track_y $net]}]
+            }
+        }
+        puts [format "  %-8s lanes of ladder A %8.2f um, of ladder B %8.2f um" $net \
+            [expr {[dict get $length a] / 1000.0}] [expr {[dict get $length b] / 1000.0}]]
+    }
 }
 
 # Ladder B's net for one of ladder A's, and the reverse; shared nets map to themselves.
@@ -425,7 +437,7 @@ if {[catch {
     drc off
     set sizes [read_sizes [file join $here .. xschem unit_cells.py]]
     draw $sizes
-    writeall force
+    writeall force trip_unit trip_core
     gds write trip_core
 } message]} {
     puts stderr "trip_core.tcl: $message"
