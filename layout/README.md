@@ -57,23 +57,23 @@ row. The build log lists every pair.
 ## Results
 
 From `make layout` and `make rules` on the present sizes (W = 1.2 um, L = 4.8 um, M1 of 4 units),
-and `signoff run signoff/trip_core.toml` on commit b28b524 (the core bench is not written yet, so
+and `signoff run signoff/trip_core.toml` on commit 65345bc (the core bench is not written yet, so
 that run fails on spec only).
 
 | Figure | Value |
 |---|---|
 | Area (trip_core.area_um2) | 6806 um² |
-| Wiring capacitance (trip_core.wiring_fF) | 2639 fF over all nets |
+| Wiring capacitance (trip_core.wiring_fF) | 2648 fF over all nets |
 | KLayout DRC, kit deck | clean |
 | LVS, Magic and netgen | match |
 | Farthest N+ from a substrate tie (LU.b, 20 um) | 9.4 um |
 | Feed lines fa and fb | 185.44 um each |
-| Ladder tops ta and tb | 276.41 um each |
-| Lanes on the sum line (in), ladder A and B | 254.32 um each |
+| Ladder tops ta and tb | 253.87 um each |
+| Lanes on the sum line (in), ladder A and B | 258.80 um each |
 | Lanes on the dump line (vbuf), ladder A and B | 361.84 um each |
 
-The nets with the most wiring capacitance are vgl (560 fF), vss (311 fF), vbuf (238 fF) and in
-(221 fF), read from the extracted netlist.
+The nets with the most capacitance in the extracted netlist (`signoff extract`, coupling counted
+on both nets) are vgl (593 fF), vss (313 fF), in (224 fF) and vbuf (207 fF).
 
 The track bank is taller than the array and takes more than half of the area. Packing several
 short tracks onto one row would shrink it, at the cost of the one-track-a-net rule that keeps the
