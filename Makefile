@@ -65,7 +65,7 @@ check: generated netlists test rules signoff
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending
 
-demo: netlists
+demo: netlists layout
 	signoff sim signoff/trip.toml hyst --corner tt --samples 0
 	$(PYTHON) measure/plot.py hysteresis build/signoff/trip.sim.hyst/spec/hyst/tt/hyst.dat build/demo/hysteresis_tt.png
 

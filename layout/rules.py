@@ -104,7 +104,7 @@ def latchup(layout, top):
     if not far.is_empty():
         findings = [f"LU.b: N+ beyond {TIE_REACH_UM:g} um of a substrate tie at {box_um(p.bbox(), dbu)}"
                     for p in far.each()]
-        return findings, f"{len(ties)} ties"
+        return findings, f"{ties.count()} substrate ties"
 
     # Farthest N+ point, to 0.1 um
     low, high = 0, round(TIE_REACH_UM / 0.1)
@@ -114,7 +114,7 @@ def latchup(layout, top):
             high = middle
         else:
             low = middle
-    return [], f"farthest N+ is within {high * 0.1:.1f} um of one of {ties.count()} ties"
+    return [], f"every N+ point lies within {high * 0.1:.1f} um of a tie ({ties.count()} substrate ties)"
 
 
 def wide_spacing(layout, top):
