@@ -212,7 +212,7 @@ def dnl(table, folder):
 
 def loop(table, folder):
     frequency = trip.column(table, "frequency")
-    for prefix, name in (("a1", "a1_pm_deg"), ("buf", "buf_pm_deg")):
+    for prefix, name in (("a1", "a1_pm_deg"), ("buf", "buf_pm_deg"), ("ref", "ref_pm_deg"), ("copy", "copy_pm_deg")):
         def phasor(key):
             return trip.column(table, f"{prefix}_{key}_re") + 1j * trip.column(table, f"{prefix}_{key}_im")
         gain = trip.tian_loop_gain((phasor("vdrv"), phasor("vload")), phasor("idrv"))
@@ -221,7 +221,41 @@ def loop(table, folder):
         figure(name.replace("pm_deg", "ugf_mhz"), crossing / 1e6)
 
 
-BENCHES = {"func": func, "hyst": hyst, "sine20k": sine20k, "wake": wake, "supply": supply,
+def startup(table, folder):
+    run = Run(table)
+    lsb = trip.I_REF_UA / 2 ** trip.CODE_BITS
+    supply = trip.column(table, "vdd")
+    drops = trip.crossings(run.t, supply, 0.5 * run.vdd, -1)
+    bounds = [run.t[0]] + list(drops) + [run.t[-1]]
+    if len(bounds) != 3:
+        raise trip.MeasureError(f"expected two supply ramps, found {len(bounds) - 1}")
+    early, error = 0, 0.0
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        inside = (run.t >= start) & (run.t <= stop)
+        settled = inside & (run.t > stop - 5e-6)
+        alpha = float(np.median(run.alpha[settled]))
+        beta = float(np.median(run.beta[settled]))
+        reach = np.nonzero(inside & (run.signal >= alpha * trip.I_REF_UA))[0]
+        if len(reach) == 0:
+            raise trip.MeasureError(f"the input never reaches the upper trip after the start at {start * 1e6:.1f} us")
+        first = run.t[reach[0]]
+        edges = [(when, direction) for when, direction in run.edges if start < when < stop]
+        early += sum(1 for when, _ in edges if when < first)
+        rises = [when for when, direction in edges if direction > 0 and when >= first]
+        falls = [when for when, direction in edges if direction < 0 and rises and when > rises[0]]
+        # a trip that never comes counts as the whole range of the ladder
+        upper = float(np.interp(rises[0], run.t, run.signal)) if rises else np.inf
+        lower = float(np.interp(falls[0], run.t, run.signal)) if falls else -np.inf
+        error = max(error, min(abs(upper - alpha * trip.I_REF_UA) / lsb, 64.0),
+                    min(abs(lower + beta * trip.I_REF_UA) / lsb, 64.0))
+        with open(Path(folder) / "startup_cases.txt", "a") as notes:
+            notes.write(f"start at {start * 1e6:.1f} us, alpha {alpha:.4f}, beta {beta:.4f}: "
+                        f"trips {upper:+.4f} and {lower:+.4f} uA\n")
+    figure("early_edges", early)
+    figure("trip_err_lsb", error)
+
+
+BENCHES = {"func": func, "startup": startup, "hyst": hyst, "sine20k": sine20k, "wake": wake, "supply": supply,
            "dnl": dnl, "loop": loop}
 
 

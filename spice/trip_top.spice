@@ -1,16 +1,18 @@
 * descant-trip: programmable current Schmitt trigger, top level above the xschem leaves
 
-* trip_top ties each amplifier's output to the net it drives. trip_split keeps the two
-* pairs apart, so that the loop bench can break A1 and the buffer at their outputs.
+* trip_top ties each amplifier's output to the net it drives. trip_split keeps these pairs
+* apart, so that the loop bench can break A1, the buffer and trip_bias's two regulation loops.
 .subckt trip_top vdd vss iref in pd a5 a4 a3 a2 a1 a0 b5 b4 b3 b2 b1 b0 out
-xsplit vdd vss iref in pd a5 a4 a3 a2 a1 a0 b5 b4 b3 b2 b1 b0 out n2 n2 vbuf vbuf trip_split
+xsplit vdd vss iref in pd a5 a4 a3 a2 a1 a0 b5 b4 b3 b2 b1 b0 out n2 n2 vbuf vbuf
++ rcas rcas ccas ccas trip_split
 .ends trip_top
 
 .subckt trip_split vdd vss iref in pd a5 a4 a3 a2 a1 a0 b5 b4 b3 b2 b1 b0 out
-+ a1out n2 bufout vbuf
++ a1out n2 bufout vbuf refout refgate copyout copygate
 
 * bias, V_BIAS and its buffer
-xbias vdd vss iref pdi pdb ia ib nbuf na1 na2 ihold vbias vgl ioff trip_bias
+xbias vdd vss iref pdi pdb ia ib nbuf na1 na2 ihold vbias vgl ioff
++ refout refgate copyout copygate trip_bias
 xvbias vdd vss pdb vbias trip_vbias
 xbuf vdd vss pdb nbuf vbias vbuf bufout trip_buf
 xrail vbuf vss pdi vgl trip_rail

@@ -19,6 +19,12 @@ C {opin.sym} -1400 -580 0 0 {name=p11 lab=ihold}
 C {ipin.sym} -1400 -540 0 0 {name=p12 lab=vbias}
 C {opin.sym} -1400 -500 0 0 {name=p13 lab=irail}
 C {opin.sym} -1400 -460 0 0 {name=p14 lab=ioff}
+C {opin.sym} -1400 -420 0 0 {name=p15 lab=ref_cascode}
+C {ipin.sym} -1400 -380 0 0 {name=p16 lab=ref_gate}
+C {opin.sym} -1400 -340 0 0 {name=p17 lab=copy_cascode}
+C {ipin.sym} -1400 -300 0 0 {name=p18 lab=copy_gate}
+T {The two regulation loops leave the cell at the cascode gates (ref_cascode to ref_gate,
+copy_cascode to copy_gate) so that the loop bench can break them; trip_top joins each pair.} -1400 -260 0 0 0.2 0.2 {}
 T {reference input} -960 -1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 -900 0 0 {name=MCUT l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -880 -930 0 1 {name=l1 lab=iref}
@@ -35,7 +41,7 @@ C {lab_pin.sym} -880 -760 0 1 {name=l8 lab=vss}
 T {minimum size, least leakage} -750 -790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -900 -620 0 0 {name=MCR l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -880 -650 0 1 {name=l9 lab=nbias}
-C {lab_pin.sym} -920 -620 0 0 {name=l10 lab=ref_cascode}
+C {lab_pin.sym} -920 -620 0 0 {name=l10 lab=ref_gate}
 C {lab_pin.sym} -880 -590 0 1 {name=l11 lab=ref_drain}
 C {lab_pin.sym} -880 -620 0 1 {name=l12 lab=vss}
 T {wide, so V_GS stays low and the
@@ -108,7 +114,7 @@ C {lab_pin.sym} -180 120 0 1 {name=l60 lab=vss}
 T {copy for ladder B, same as MCR and MR} 240 -1000 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -900 0 0 {name=MCB l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -930 0 1 {name=l61 lab=pbias}
-C {lab_pin.sym} 280 -900 0 0 {name=l62 lab=copy_cascode}
+C {lab_pin.sym} 280 -900 0 0 {name=l62 lab=copy_gate}
 C {lab_pin.sym} 320 -870 0 1 {name=l63 lab=copy_switch}
 C {lab_pin.sym} 320 -900 0 1 {name=l64 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -760 0 0 {name=MCUTB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -197,7 +203,7 @@ C {lab_pin.sym} 1170 -470 0 1 {name=l125 lab=r_load}
 C {lab_pin.sym} 1130 -440 0 0 {name=l126 lab=r_mirror}
 C {lab_pin.sym} 1170 -410 0 1 {name=l127 lab=vss}
 C {lab_pin.sym} 1170 -440 0 1 {name=l128 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1400 -760 0 0 {name=CCR model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 -760 0 0 {name=CCR model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -790 0 1 {name=l129 lab=ref_cascode}
 C {lab_pin.sym} 1400 -730 0 1 {name=l130 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -560 0 0 {name=MKR1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -255,7 +261,7 @@ C {lab_pin.sym} 1170 230 0 1 {name=l171 lab=b_load}
 C {lab_pin.sym} 1130 260 0 0 {name=l172 lab=b_mirror}
 C {lab_pin.sym} 1170 290 0 1 {name=l173 lab=vss}
 C {lab_pin.sym} 1170 260 0 1 {name=l174 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1400 -60 0 0 {name=CCB model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 -60 0 0 {name=CCB model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1400 -90 0 1 {name=l175 lab=copy_cascode}
 C {lab_pin.sym} 1400 -30 0 1 {name=l176 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 140 0 0 {name=MKB1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -272,8 +278,8 @@ T {tails 0.3u/10u on pd: 0.4 to 1.3 uA that need
 no bias, so both loops start on their own} 1550 -990 0 0 0.2 0.2 {}
 T {inputs 2u/4u under 2u/1u: small, to keep the
 drain-node pole above the loop crossover} 1550 -830 0 0 0.2 0.2 {}
-T {CC 8u x 8u MIM (about 0.1 pF):
-54 to 64 degrees at every corner} 1550 -760 0 0 0.2 0.2 {}
+T {CC 12u x 12u MIM (about 0.22 pF): the 8u square left
+49 degrees at ff_cold (loop bench, ref_pm_deg and copy_pm_deg)} 1550 -760 0 0 0.2 0.2 {}
 T {loads 0.5u/10u under 4u/4u: low gm, and the
 mirror node sits near the output level} 1550 -570 0 0 0.2 0.2 {}
 T {PMOS mirror, 2u/8u under 2u/1u: strong
