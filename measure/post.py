@@ -235,7 +235,8 @@ def startup(table, folder):
         settled = inside & (run.t > stop - 5e-6)
         alpha = float(np.median(run.alpha[settled]))
         beta = float(np.median(run.beta[settled]))
-        reach = np.nonzero(inside & (run.signal >= alpha * trip.I_REF_UA))[0]
+        # edges before the input comes within 3 LSB of the upper trip are early
+        reach = np.nonzero(inside & (run.signal >= alpha * trip.I_REF_UA - 3 * lsb))[0]
         if len(reach) == 0:
             raise trip.MeasureError(f"the input never reaches the upper trip after the start at {start * 1e6:.1f} us")
         first = run.t[reach[0]]

@@ -1,0 +1,92 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+LSB = 1 / 64
+
+
+def write_run(path, shifts=(0.0, 0.0), glitch=None, ramps=2):
+    """Start-up waveform like the bench's, with each start's trips moved by shifts (in LSB)."""
+    t = np.arange(0, 205e-6, 0.1e-6)
+    vdd = np.interp(t, [0, 10e-6, 100e-6, 102e-6, 107e-6, 117e-6], [0, 1.2, 1.2, 0, 0, 1.2])
+    if ramps == 1:
+        vdd = np.interp(t, [0, 10e-6], [0, 1.2])
+    signal = np.interp(t, [0, 25e-6, 32e-6, 52e-6, 60e-6, 80e-6, 85e-6, 140e-6, 142e-6, 162e-6, 172e-6,
+                           192e-6, 200e-6],
+                       [0, 0, 0.70, 0.80, -0.20, -0.30, 0, 0, 0.20, 0.30, -0.70, -0.80, 0])
+    pd = np.where((t > 99e-6) & (t < 122e-6), 1.2, 0.0)
+    code_a = np.where(t < 104e-6, 47, 15)
+    code_b = np.where(t < 104e-6, 15, 47)
+    out = np.zeros_like(t)
+    state = 0
+    for k in range(len(t)):
+        first = t[k] < 101e-6
+        shift = (shifts[0] if first else shifts[1]) * LSB
+        alpha, beta = (code_a[k] + 1) / 64, (code_b[k] + 1) / 64
+        if pd[k] > 0.6 or vdd[k] < 0.6:
+            state = 0
+        elif state == 0 and signal[k] >= alpha + shift:
+            state = 1
+        elif state == 1 and signal[k] <= -beta + shift:
+            state = 0
+        out[k] = 1.2 * state
+    if glitch is not None:
+        out[(t > glitch) & (t < glitch + 0.2e-6)] = 1.2
+    columns = {"time": t, "v(sig)": signal, "v(out)": out, "v(pd)": pd, "v(vdd)": vdd,
+               "v(dvdd)": np.full_like(t, 1.2)}
+    for bit in range(5, -1, -1):
+        columns[f"v(a{bit})"] = 1.2 * ((code_a >> bit) & 1)
+        columns[f"v(b{bit})"] = 1.2 * ((code_b >> bit) & 1)
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in np.column_stack(list(columns.values())):
+            handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+
+
+def run_post(folder):
+    result = subprocess.run([sys.executable, str(ROOT / "measure" / "post.py"), "startup", str(folder)],
+                            capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    return result, {name: float(value) for name, value in figures.items()}
+
+
+def test_startup_reads_a_trip_half_an_lsb_off(tmp_path):
+    write_run(tmp_path / "startup.dat", shifts=(0.5, 0.0))
+    result, figures = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["early_edges"] == 0
+    assert figures["trip_err_lsb"] == pytest.approx(0.5, abs=0.05)
+
+
+@pytest.mark.parametrize("shifts", [(0.3, -0.9), (-0.9, 0.3)])
+def test_startup_takes_the_worse_start(tmp_path, shifts):
+    write_run(tmp_path / "startup.dat", shifts=shifts)
+    _, figures = run_post(tmp_path)
+    assert figures["trip_err_lsb"] == pytest.approx(0.9, abs=0.05)
+
+
+@pytest.mark.parametrize("when", [9e-6, 130e-6])
+def test_startup_counts_a_glitch_before_the_input_arrives(tmp_path, when):
+    write_run(tmp_path / "startup.dat", glitch=when)
+    _, figures = run_post(tmp_path)
+    assert figures["early_edges"] == 2
+
+
+def test_startup_needs_two_ramps(tmp_path):
+    write_run(tmp_path / "startup.dat", ramps=1)
+    result, figures = run_post(tmp_path)
+    assert result.returncode != 0 and not figures
+
+
+def test_startup_with_a_garbled_table(tmp_path):
+    write_run(tmp_path / "startup.dat")
+    text = (tmp_path / "startup.dat").read_text().splitlines()
+    text[100] = text[100][: len(text[100]) // 2]
+    (tmp_path / "startup.dat").write_text("\n".join(text) + "\n")
+    result, figures = run_post(tmp_path)
+    assert result.returncode != 0 and not figures
