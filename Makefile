@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout rules layout-plot generated test signoff check demo clean ladder-sweep
+.PHONY: crossings all netlists layout rules layout-plot generated test signoff check demo clean ladder-sweep
 
 all: netlists
 
@@ -71,6 +71,10 @@ demo: netlists layout
 
 clean:
 	rm -rf build
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: netlists layout
+	$(PYTHON) measure/crossings.py
 
 # block sizing run of the ladder, outside CI
 ladder-sweep: build/xschem/trip_mocd.spice

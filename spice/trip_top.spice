@@ -31,8 +31,10 @@ xcore pdb vgl vss in n2 vbuf ia ib en_a en_an en_b en_bn
 + sa5 sa4 sa3 sa2 sa1 sa0 da5 da4 da3 da2 da1 da0
 + sb5 sb4 sb3 sb2 sb1 sb0 db5 db4 db3 db2 db1 db0 trip_core
 
-* estimated wire loads
-* Kept out of the leaves, so they can be dropped once a leaf is drawn and extracted.
+* estimated wire loads between blocks
+* The core's own wiring now comes from its extraction. These stay for the routing between the
+* core and its neighbours (A1, A2, the buffer, the rail, trip_bias and trip_steer), which is not
+* drawn yet, and they are kept out of the leaves so that LVS sees none of them.
 cw_in in vss 60f
 cw_n2 n2 vss 40f
 cw_vbuf vbuf vss 60f
