@@ -2,7 +2,7 @@
 N = dict(w=0.3, l=0.13)     # logic NMOS: shortest L leaks least
 P = dict(w=0.5, l=0.3)      # logic PMOS: L 0.3u cuts off-leakage 8x against 0.13u
 PORTS = ("vdd vss pd_in a5 a4 a3 a2 a1 a0 b5 b4 b3 b2 b1 b0 cmp ihold pd pdb hold en_a en_an en_b en_bn "
-         "sa5 sa4 sa3 sa2 sa1 sa0 da5 da4 da3 da2 da1 da0 sb5 sb4 sb3 sb2 sb1 sb0 db5 db4 db3 db2 db1 db0 out").split()
+         "sa5 sa4 sa3 sa2 sa1 sa0 da5 da4 da3 da2 da1 da0 sb5 sb4 sb3 sb2 sb1 sb0 db5 db4 db3 db2 db1 db0 out vgl").split()
 devs = []      # (name, kind, pins dict, params dict)
 groups = []    # (title, comment, [device names])
 
@@ -45,10 +45,20 @@ groups.append(("pd, pdb drivers", "pd and pdb go to every block clamp",
     inv("PD", "pd_inb", "pd", wp=0.6) + inv("PDB", "pd", "pdb", wp=0.6)))
 
 # code receivers
+# The switch drivers run from vgl with their wells on it, so no ladder gate rises above the rail.
+# Inputs at vdd or vss keep their PMOS fully off or on, and vgl is at vss in power-down.
+def rail_nor2(name, a, b, y):
+    middle = f"{name.lower()}_m"
+    for device, drain, gate, source in ((f"P{name}A", middle, a, "vgl"), (f"P{name}B", y, b, middle)):
+        devs.append((device, "p", dict(D=drain, G=gate, S=source, B="vgl"), dict(w=P["w"], l=P["l"], ng=1)))
+    return [f"P{name}A", f"P{name}B", nmos(f"N{name}A", y, a, "vss"), nmos(f"N{name}B", y, b, "vss")]
+
 for bus, s, d in (("a", "sa", "da"), ("b", "sb", "db")):
     for i in range(5, -1, -1):
+        s_logic, d_logic = f"{s}{i}_logic", f"{d}{i}_logic"
         groups.append((f"{bus}{i} receiver", "",
-            rx_nor(f"{d.upper()}{i}", f"{bus}{i}", f"{d}{i}", f"{s}{i}") + nor2(f"{s.upper()}{i}", f"{d}{i}", "pd", f"{s}{i}", wp=0.3, lp=0.5)))
+            rx_nor(f"{d.upper()}{i}", f"{bus}{i}", d_logic, s_logic) + nor2(f"{s.upper()}{i}", d_logic, "pd", s_logic, wp=0.3, lp=0.5)
+            + rail_nor2(f"{s.upper()}{i}R", d_logic, "pd", f"{s}{i}") + rail_nor2(f"{d.upper()}{i}R", s_logic, "pd", f"{d}{i}")))
 
 # decision
 groups.append(("tie-offs", "Two separate tie nets, one per XOR gate",

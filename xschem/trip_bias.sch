@@ -363,17 +363,18 @@ C {lab_pin.sym} 2620 -110 0 1 {name=l247 lab=vss}
 C {lab_pin.sym} 2620 -140 0 1 {name=l248 lab=vss}
 T {switches 0.3u/0.13u cut the outputs in power-down,
 where the loads pull them to vdd} 2040 -60 0 0 0.2 0.2 {}
-T {ladder replica: two core units in series, gates on pdb, carry I_REF like an active ladder} -1160 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1100 -640 0 0 {name=MREP1 l=1.6u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -1080 -670 0 1 {name=l901 lab=ref_drain}
-C {lab_pin.sym} -1120 -640 0 0 {name=l902 lab=pdb}
-C {lab_pin.sym} -1080 -610 0 1 {name=l903 lab=rep_mid}
-C {lab_pin.sym} -1080 -640 0 1 {name=l904 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1100 -540 0 0 {name=MREP2 l=1.6u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -1080 -570 0 1 {name=l905 lab=rep_mid}
-C {lab_pin.sym} -1120 -540 0 0 {name=l906 lab=pdb}
-C {lab_pin.sym} -1080 -510 0 1 {name=l907 lab=ref_stack}
-C {lab_pin.sym} -1080 -540 0 1 {name=l908 lab=vss}
+T {ladder replica: the active ladder looks like one core unit on vgl (irail here) and its feed switch
+is one unit on vdd, so I_REF drops through them what ladder A's path drops at a trip} -1160 -720 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 -640 0 0 {name=MREP1 l=4.8u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1080 -670 0 1 {name=l917 lab=ref_drain}
+C {lab_pin.sym} -1120 -640 0 0 {name=l918 lab=irail}
+C {lab_pin.sym} -1080 -610 0 1 {name=l919 lab=rep_mid}
+C {lab_pin.sym} -1080 -640 0 1 {name=l920 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1100 -540 0 0 {name=MREP2 l=4.8u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1080 -570 0 1 {name=l921 lab=rep_mid}
+C {lab_pin.sym} -1120 -540 0 0 {name=l922 lab=pdb}
+C {lab_pin.sym} -1080 -510 0 1 {name=l923 lab=ref_stack}
+C {lab_pin.sym} -1080 -540 0 1 {name=l924 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2850 -960 0 0 {name=MPR1 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2870 -990 0 1 {name=l901 lab=vdd}
 C {lab_pin.sym} 2830 -960 0 0 {name=l902 lab=pbias}
