@@ -377,15 +377,63 @@ C {lab_pin.sym} -1080 -510 0 1 {name=l923 lab=ref_stack}
 C {lab_pin.sym} -1080 -540 0 1 {name=l924 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2850 -960 0 0 {name=MPR1 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2870 -990 0 1 {name=l901 lab=vdd}
-C {lab_pin.sym} 2830 -960 0 0 {name=l902 lab=pbias}
+C {lab_pin.sym} 2830 -960 0 0 {name=l902 lab=rail_gate}
 C {lab_pin.sym} 2870 -930 0 1 {name=l903 lab=irail_mid}
 C {lab_pin.sym} 2870 -960 0 1 {name=l904 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2850 -840 0 0 {name=MPR2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2870 -870 0 1 {name=l905 lab=irail_mid}
-C {lab_pin.sym} 2830 -840 0 0 {name=l906 lab=pbias}
+C {lab_pin.sym} 2830 -840 0 0 {name=l906 lab=rail_gate}
 C {lab_pin.sym} 2870 -810 0 1 {name=l907 lab=irail}
 C {lab_pin.sym} 2870 -840 0 1 {name=l908 lab=vdd}
-T {2u wide for about 1 uA into the ladder gate rail} 3000 -930 0 0 0.2 0.2 {}
+T {about 1 uA into the ladder gate rail, twice the diode below} 3000 -930 0 0 0.2 0.2 {}
+T {The rail's mirror takes 0.5 uA from a copy of the sink on nbias, not from pbias. At a wake the replica
+on vgl blocks I_REF until vgl is up, which holds pbias weak but drives nbias high, so this copy
+charges the rail fast and settles to its share once I_REF flows} 3000 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2850 -680 0 0 {name=MPRD1 l=8u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2870 -710 0 1 {name=l925 lab=vdd}
+C {lab_pin.sym} 2830 -680 0 0 {name=l926 lab=rail_gate}
+C {lab_pin.sym} 2870 -650 0 1 {name=l927 lab=rail_diode_mid}
+C {lab_pin.sym} 2870 -680 0 1 {name=l928 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2850 -560 0 0 {name=MPRD2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2870 -590 0 1 {name=l929 lab=rail_diode_mid}
+C {lab_pin.sym} 2830 -560 0 0 {name=l930 lab=rail_gate}
+C {lab_pin.sym} 2870 -530 0 1 {name=l931 lab=rail_gate}
+C {lab_pin.sym} 2870 -560 0 1 {name=l932 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -680 0 0 {name=MPRCLAMP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 -710 0 1 {name=l933 lab=vdd}
+C {lab_pin.sym} 3080 -680 0 0 {name=l934 lab=pdb}
+C {lab_pin.sym} 3120 -650 0 1 {name=l935 lab=rail_gate}
+C {lab_pin.sym} 3120 -680 0 1 {name=l936 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2850 -420 0 0 {name=MRS1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2870 -450 0 1 {name=l937 lab=rail_gate}
+C {lab_pin.sym} 2830 -420 0 0 {name=l938 lab=nbias}
+C {lab_pin.sym} 2870 -390 0 1 {name=l939 lab=rail_sink_1}
+C {lab_pin.sym} 2870 -420 0 1 {name=l940 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2850 -300 0 0 {name=MRS2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2870 -330 0 1 {name=l941 lab=rail_sink_1}
+C {lab_pin.sym} 2830 -300 0 0 {name=l942 lab=nbias}
+C {lab_pin.sym} 2870 -270 0 1 {name=l943 lab=rail_sink_2}
+C {lab_pin.sym} 2870 -300 0 1 {name=l944 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2850 -180 0 0 {name=MRS3 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2870 -210 0 1 {name=l945 lab=rail_sink_2}
+C {lab_pin.sym} 2830 -180 0 0 {name=l946 lab=nbias}
+C {lab_pin.sym} 2870 -150 0 1 {name=l947 lab=rail_sink_3}
+C {lab_pin.sym} 2870 -180 0 1 {name=l948 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2850 -60 0 0 {name=MRS4 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2870 -90 0 1 {name=l949 lab=rail_sink_3}
+C {lab_pin.sym} 2830 -60 0 0 {name=l950 lab=nbias}
+C {lab_pin.sym} 2870 -30 0 1 {name=l951 lab=rail_sink_4}
+C {lab_pin.sym} 2870 -60 0 1 {name=l952 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2850 60 0 0 {name=MRS5 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2870 30 0 1 {name=l953 lab=rail_sink_4}
+C {lab_pin.sym} 2830 60 0 0 {name=l954 lab=nbias}
+C {lab_pin.sym} 2870 90 0 1 {name=l955 lab=rail_sink_5}
+C {lab_pin.sym} 2870 60 0 1 {name=l956 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2850 180 0 0 {name=MRS6 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2870 150 0 1 {name=l957 lab=rail_sink_5}
+C {lab_pin.sym} 2830 180 0 0 {name=l958 lab=nbias}
+C {lab_pin.sym} 2870 210 0 1 {name=l959 lab=vss}
+C {lab_pin.sym} 2870 180 0 1 {name=l960 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -960 0 0 {name=MPO1 l=8u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3120 -990 0 1 {name=l909 lab=vdd}
 C {lab_pin.sym} 3080 -960 0 0 {name=l910 lab=pbias}
