@@ -375,17 +375,17 @@ C {lab_pin.sym} -1080 -570 0 1 {name=l921 lab=rep_mid}
 C {lab_pin.sym} -1120 -540 0 0 {name=l922 lab=pdb}
 C {lab_pin.sym} -1080 -510 0 1 {name=l923 lab=ref_stack}
 C {lab_pin.sym} -1080 -540 0 1 {name=l924 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2850 -960 0 0 {name=MPR1 l=8u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2850 -960 0 0 {name=MPR1 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2870 -990 0 1 {name=l901 lab=vdd}
 C {lab_pin.sym} 2830 -960 0 0 {name=l902 lab=rail_gate}
 C {lab_pin.sym} 2870 -930 0 1 {name=l903 lab=irail_mid}
 C {lab_pin.sym} 2870 -960 0 1 {name=l904 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2850 -840 0 0 {name=MPR2 l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2850 -840 0 0 {name=MPR2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2870 -870 0 1 {name=l905 lab=irail_mid}
 C {lab_pin.sym} 2830 -840 0 0 {name=l906 lab=rail_gate}
 C {lab_pin.sym} 2870 -810 0 1 {name=l907 lab=irail}
 C {lab_pin.sym} 2870 -840 0 1 {name=l908 lab=vdd}
-T {about 1 uA into the ladder gate rail, twice the diode below} 3000 -930 0 0 0.2 0.2 {}
+T {about 1.8 uA into the ladder gate rail, four times the diode below} 3000 -930 0 0 0.2 0.2 {}
 T {The rail's mirror takes 0.5 uA from a copy of the sink on nbias, not from pbias. At a wake the replica
 on vgl blocks I_REF until vgl is up, which holds pbias weak but drives nbias high, so this copy
 charges the rail fast and settles to its share once I_REF flows} 3000 -600 0 0 0.2 0.2 {}
