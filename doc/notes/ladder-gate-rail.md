@@ -7,30 +7,30 @@ the ladder replica in trip_bias and what the runs gave.
 
 ## The rail
 
-trip_rail is three core units in series, gates and top drain on vgl, bottom source on vbuf, fed about
-1 uA from trip_bias. It is the ladder's own device biased as a diode, so vgl follows the units'
-threshold and body effect over process and temperature. One unit alone gave only 0.39 V at tt, and
-three in series put vgl where the architecture wants it at every corner. MPULL ties vgl to vss in
-power-down, when irail is off.
+trip_rail is two core units in series, gates and top drain on vgl, bottom source on vbuf, fed about
+1.8 uA from trip_bias. It is the ladder's own device biased as a diode, so vgl follows the units'
+threshold and body effect over process and temperature. One unit at 1 uA gave only 0.39 V at tt. Two
+units at 1.8 uA put vgl where the architecture wants it, and settle faster than three units at 1 uA,
+which we tried first (see the note on the rail's start). MPULL ties vgl to vss in power-down, when
+irail is off.
 
 | Corner | vbuf (V) | vgl (V) | vgl - vbuf (V) | Rail current (uA) | vgl within 50 mV / 10 mV after pd falls (us) |
 |---|---|---|---|---|---|
-| tt | 0.271 | 0.776 | 0.505 | 0.93 | 0.85 / 1.37 |
-| ss_cold | 0.207 | 0.737 | 0.530 | 0.88 | 0.93 / 1.59 |
-| ss_hot | 0.231 | 0.791 | 0.560 | 1.00 | 1.20 / 1.81 |
-| ff_hot | 0.335 | 0.814 | 0.479 | 0.95 | 1.18 / 2.04 |
-| ff_cold | 0.315 | 0.780 | 0.465 | 0.93 | 0.69 / 1.27 |
+| tt | 0.271 | 0.808 | 0.537 | 1.77 | 0.53 / 1.33 |
+| ss_cold | 0.207 | 0.763 | 0.556 | 1.67 | 0.64 / 1.10 |
+| ss_hot | 0.232 | 0.826 | 0.594 | 1.83 | 0.79 / 0.99 |
+| ff_hot | 0.336 | 0.854 | 0.518 | 1.82 | 0.73 / 0.91 |
+| ff_cold | 0.315 | 0.805 | 0.489 | 1.77 | 0.45 / 1.04 |
 
 The figures come from a wake of the whole circuit (trip_top with the hyst bench's fixtures, α = β =
 1/2, I_IN = +0.45 uA, pd released at 4 us), run outside signoff with a 0 V source in series with the
-rail to read its current. The rail charges the gates of both ladders from its own current, about 4 pF
-in all, and the last 10 mV come in within the wake hold at every corner except ff_hot, where they take
-2.04 us. The ladder division does not depend on the exact level of vgl, and the feed replica below
-sits on the same rail, so a few mV of tail do not move a trip. We therefore put no MIM on vgl.
+rail to read its current. out stayed low at every corner. The rail charges the gates of both ladders,
+about 4 pF in all, from its own current, and vgl overshoots by up to 35 mV (tt) while the bias starts.
+It is within 10 mV of its level well inside the wake hold at every corner, so there is no MIM on vgl.
 
-The rail's current comes from a mirror of its own in trip_bias. A PMOS diode at half the output width
-is fed by six 1u/2u NMOS on nbias, a copy of the feed sink at half its current. The first cut took
-irail from pbias, and that made the wake slow (see below).
+The rail's current comes from a mirror of its own in trip_bias. A PMOS diode at a quarter of the output
+width is fed by six 1u/2u NMOS on nbias, a copy of the feed sink at about half its current. The first
+cut took irail from pbias, and that made the wake slow.
 
 ## Code switch drivers
 
