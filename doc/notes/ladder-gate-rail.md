@@ -73,21 +73,22 @@ architecture's estimate of about 0.38 LSB. The first 0.32 um2 unit had a median 
 maximum of 1.58 LSB (design review, finding 16).
 
 Trips of the whole circuit on the hyst bench (first edge at each trip, `signoff sim
-signoff/trip.toml hyst --corner C`):
+signoff/trip.toml hyst --corner C`). tt and ff_hot ran with the rail as it is now, ss_hot and ff_cold
+with the first three-unit rail at 1 uA, whose vgl sat 10 to 40 mV lower.
 
 | Corner | Upper trip (uA) | Lower trip (uA) | Width error (%) | Feed sink V_DS before the trip (mV) |
 |---|---|---|---|---|
-| tt | +0.4989 | -0.5031 | +0.20 | 217 |
+| tt | +0.4986 | -0.5035 | +0.21 | 222 |
 | ss_hot | +0.5015 | -0.5001 | +0.15 | 163 |
-| ff_hot | +0.4838 | -0.5225 | +0.63 | 273 |
+| ff_hot | +0.4811 | -0.5253 | +0.64 | 278 |
 | ff_cold | +0.4955 | -0.5088 | +0.43 | 275 |
 
-The ff_hot trips were +0.482 and -0.520 uA with the old unit, and they are +0.4838 and -0.5225 uA
-now, so the centre still sits about 19 nA low. The ladders no longer cause it. M1's four units
+The ff_hot trips were +0.482 and -0.520 uA with the old unit, and they are +0.4811 and -0.5253 uA
+now, so the centre still sits about 22 nA low. The ladders no longer cause most of it. M1's four units
 (23 um2) and the feed switches keep vdd on their gates, and at ff_hot their gate current reaches N1
 and the ladder tops directly. The core bench shows it as about 8 nA less current into ladder A's sum
 line at code 0 and 13 nA more out of ladder B's, against a ladder DNL of only 0.095 LSB. It moves
-both trips the same way and leaves the width within +0.63%.
+both trips the same way and leaves the width within +0.64%.
 
 Each trip still comes with the runt of finding 15 (three edges within 25 ns), which trip_steer and
 trip_a2 are being changed for. The table reads the first edge. The locked width figure reads the
