@@ -90,6 +90,13 @@ and the ladder tops directly. The core bench shows it as about 8 nA less current
 line at code 0 and 13 nA more out of ladder B's, against a ladder DNL of only 0.095 LSB. It moves
 both trips the same way and leaves the width within +0.64%.
 
+Wake with the rail as it is now (`signoff sim signoff/trip.toml wake --corner C`):
+
+| Corner | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| release_us (locked cases) | 2.11 | 2.45 | 2.41 | 1.87 | 1.90 |
+| near_release_us (0.9 of a trip) | 2.51 | 1.86 | 2.90 | 2.52 | 2.01 |
+
 Each trip still comes with the runt of finding 15 (three edges within 25 ns), which trip_steer and
 trip_a2 are being changed for. The table reads the first edge. The locked width figure reads the
 runt's second edge as the lower trip and prints -100% until that lands.
