@@ -19,10 +19,10 @@ xrail vbuf vss pdi vgl trip_rail
 xa1 vdd vss pdi pdb na1 vbuf in a1out n2 trip_a1
 xa2 vdd vss pdb na2 in n2 cmp trip_a2
 
-* receivers, XOR steering, wake hold, output
+* receivers, decision hold-off, XOR steering, wake hold, output
 xsteer vdd vss pd a5 a4 a3 a2 a1 a0 b5 b4 b3 b2 b1 b0 cmp ihold pdi pdb hold
 + en_a en_an en_b en_bn sa5 sa4 sa3 sa2 sa1 sa0 da5 da4 da3 da2 da1 da0
-+ sb5 sb4 sb3 sb2 sb1 sb0 db5 db4 db3 db2 db1 db0 out trip_steer
++ sb5 sb4 sb3 sb2 sb1 sb0 db5 db4 db3 db2 db1 db0 out ioff trip_steer
 
 * ladders, feed steering and M1; ladder gates on vgl, M1 on pdb, so neither leaks in power-down
 xcore pdb vgl vss in n2 vbuf ia ib en_a en_an en_b en_bn

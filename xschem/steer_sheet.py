@@ -10,7 +10,7 @@ from steer_table import devs, groups, PORTS  # noqa: E402
 FOLDER = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
 
 INPUTS = ["pd_in"] + [f"a{i}" for i in range(5, -1, -1)] + [f"b{i}" for i in range(5, -1, -1)] + ["cmp"]
-INOUT = ["vdd", "vss", "ihold"]
+INOUT = ["vdd", "vss", "ihold", "ioff"]
 OUTPUTS = [p for p in PORTS if p not in INPUTS + INOUT]
 NOTES = {
     "pd receiver": ["pd_in can sit 0.24 V under vdd. The diode MPRXD drops the source of MPRX below pd_in,",
@@ -22,12 +22,22 @@ NOTES = {
                     "second gate restores the full level. In power-down both switch gates are low and every",
                     "pull-up path crosses a PMOS at VSG = 0. Long narrow pull-ups, the loads are static."],
     "tie-offs": ["two separate tie nets, one per XOR"],
+    "cmp receiver": ["two inverters square up the slow edge of A2's output"],
+    "hold-off latch": ["Transparent while take is high. While busy is high, held_n keeps the inverse of cmp_g,",
+                       "so cmp can move neither the XOR gates nor out. The consensus term (cmp_p with cmp_g)",
+                       "keeps the state while take and busy change over in either order."],
     "decision gate": ["While hold is high, cmp_g is low, so ladder A is selected and out is held low.",
-                      "It gates cmp ahead of the two XOR gates, so both paths keep the same delay."],
+                      "It gates the latched cmp ahead of the two XOR gates, so both paths keep the same delay."],
     "XOR as buffer": ["identical XOR gates, cmp_g sees equal loads"],
-    "ladder enables": ["The 0.45/0.13 NMOS in the enable NOR gates set the en_a to en_b skew near zero.",
-                       "In power-down both enables are low and both feeds stop.",
-                       "en_an and en_bn are NOR gates with pd so that no switch gate sits at vdd in power-down."],
+    "ladder enables": ["Each feed switch pair makes before it breaks: en_a falls only once en_an is high, and the",
+                       "other pairs likewise, so a feed node never floats while its sink or source pulls on it.",
+                       "pd pulls every enable low, so both feeds stop and no switch gate sits at vdd in power-down.",
+                       "hold stands in for the partner during the wake hold, so no enable races its partner at wake."],
+    "hold-off timers": ["Every edge of the decision starts a hold-off. ioff from trip_bias charges the MIM of the",
+                        "new state from 0 V while the other MIM is held at 0 V. In power-down off_lo is tied to vdd",
+                        "and off_hi to vss, so the hold-off is cleared and no detector input sits between the rails."],
+    "hold-off detector": ["busy is high while the running timer is below its detector's threshold.",
+                          "t_h is about C * 0.5 vdd / ioff, 0.25 to 0.6 us over the corners."],
     "wake hold timer": ["MIM 22.5 um square (0.76 pF) charged by ihold from 0 V, so hold lasts C*Vth/I.",
                         "A wide PMOS over a weak NMOS stack sets a high threshold that rises with vdd,",
                         "which partly cancels the MIM corner (small C at ff and 1.32 V).",
@@ -82,7 +92,7 @@ for title, _, names in groups:
 open(FOLDER / "trip_steer.sch", "w").write("\n".join(lines) + "\n")
 
 # symbol: inputs left, outputs right, supplies top and bottom
-left = INPUTS + ["ihold"]
+left = INPUTS + ["ihold", "ioff"]
 right = OUTPUTS
 h = 20 * max(len(left), len(right)) + 40
 top = -h // 2

@@ -1,8 +1,9 @@
 """trip_steer device table, gate by gate. xschem/steer_sheet.py types it out as the schematic."""
 N = dict(w=0.3, l=0.13)     # logic NMOS: shortest L leaks least
 P = dict(w=0.5, l=0.3)      # logic PMOS: L 0.3u cuts off-leakage 8x against 0.13u
+OFF_CAP = 12e-6             # side of each hold-off MIM
 PORTS = ("vdd vss pd_in a5 a4 a3 a2 a1 a0 b5 b4 b3 b2 b1 b0 cmp ihold pd pdb hold en_a en_an en_b en_bn "
-         "sa5 sa4 sa3 sa2 sa1 sa0 da5 da4 da3 da2 da1 da0 sb5 sb4 sb3 sb2 sb1 sb0 db5 db4 db3 db2 db1 db0 out").split()
+         "sa5 sa4 sa3 sa2 sa1 sa0 da5 da4 da3 da2 da1 da0 sb5 sb4 sb3 sb2 sb1 sb0 db5 db4 db3 db2 db1 db0 out ioff").split()
 devs = []      # (name, kind, pins dict, params dict)
 groups = []    # (title, comment, [device names])
 
@@ -23,6 +24,13 @@ def nand2(name, a, b, y, wn=None, wp=None):
     m = f"{name.lower()}_m"
     return [pmos(f"P{name}A", y, a, "vdd", wp), pmos(f"P{name}B", y, b, "vdd", wp),
             nmos(f"N{name}A", y, a, m, wn), nmos(f"N{name}B", m, b, "vss", wn)]
+def enable(name, a, partner, y, wn=None, wp=None):
+    """y = not (a and (partner or hold) or pd)"""
+    m, n, k = f"{name.lower()}_m", f"{name.lower()}_n", f"{name.lower()}_k"
+    return [pmos(f"P{name}A", m, a, "vdd", wp), pmos(f"P{name}B", k, partner, "vdd", wp), pmos(f"P{name}H", m, "hold", k, wp),
+            pmos(f"P{name}D", y, "pd", m, wp),
+            nmos(f"N{name}A", y, a, n, wn), nmos(f"N{name}B", n, partner, "vss", wn), nmos(f"N{name}H", n, "hold", "vss", wn),
+            nmos(f"N{name}D", y, "pd", "vss", wn)]
 def rx_nor(name, a, y, keep):
     top, mid = f"{name.lower()}_s", f"{name.lower()}_m"
     return [pmos(f"P{name}D", top, top, "vdd", 0.15, 1.0), pmos(f"P{name}A", mid, a, top, 0.15, 1.0),
@@ -53,13 +61,34 @@ for bus, s, d in (("a", "sa", "da"), ("b", "sb", "db")):
 # decision
 groups.append(("tie-offs", "Two separate tie nets, one per XOR gate",
     [nmos("NTIEBUF", "tie_buf", "vdd", "vss"), pmos("PTIEINV", "tie_inv", "vss", "vdd")]))
-groups.append(("decision gate", "",
-    inv("CMPN", "cmp", "cmp_n") + nor2("CMPG", "cmp_n", "hold", "cmp_g")))
+groups.append(("cmp receiver", "", inv("CMPN", "cmp", "cmp_n") + inv("CMPP", "cmp_n", "cmp_p")))
+
+# held_n = not (cmp_p and take or cmp_g and (busy or cmp_p)). The cmp_p and cmp_g term keeps
+# the latch free of a glitch while take and busy change over.
+groups.append(("hold-off latch", "",
+    [pmos("PLATD", "lat_p1", "cmp_p", "vdd"), pmos("PLATE", "lat_p1", "take", "vdd"),
+     pmos("PLATA", "held_n", "cmp_g", "lat_p1"), pmos("PLATB", "lat_p2", "busy", "lat_p1"),
+     pmos("PLATC", "held_n", "cmp_p", "lat_p2"),
+     nmos("NLATA", "held_n", "cmp_g", "lat_n1"), nmos("NLATB", "lat_n1", "busy", "vss"),
+     nmos("NLATC", "lat_n1", "cmp_p", "vss"), nmos("NLATD", "held_n", "cmp_p", "lat_n2"),
+     nmos("NLATE", "lat_n2", "take", "vss")]))
+groups.append(("decision gate", "", nor2("CMPG", "held_n", "hold", "cmp_g")))
 groups.append(("XOR as buffer", "", xor2("XBUF", "cmp_g", "tie_buf", "x_buf")))
 groups.append(("XOR as inverter", "", xor2("XINV", "cmp_g", "tie_inv", "x_inv")))
-groups.append(("ladder enables", "", nor2("ENA", "x_buf", "pd", "en_a", wn=0.45, wp=0.45) + nor2("ENB", "x_inv", "pd", "en_b", wn=0.45, wp=0.45)
-    + nor2("ENAN", "en_a", "pd", "en_an") + nor2("ENBN", "en_b", "pd", "en_bn")))
+groups.append(("ladder enables", "",
+    enable("ENA", "x_buf", "en_an", "en_a", wn=0.45) + enable("ENAN", "x_inv", "en_a", "en_an", wn=0.45)
+    + enable("ENB", "x_inv", "en_bn", "en_b", wn=0.45) + enable("ENBN", "x_buf", "en_b", "en_bn", wn=0.45)))
 groups.append(("output buffer", "", inv("OUT1", "en_b", "out_n") + inv("OUT2", "out_n", "out")))
+
+# decision hold-off
+groups.append(("hold-off timers", "",
+    [pmos("PSTLO", "off_lo", "x_buf", "ioff"), nmos("NRSTLO", "off_lo", "x_buf", "vss", 1.0, 0.13),
+     pmos("PCLR", "off_lo", "pdb", "vdd"), cap("COFFLO", "off_lo", "vss", OFF_CAP, OFF_CAP),
+     pmos("PSTHI", "off_hi", "x_inv", "ioff"), nmos("NRSTHI", "off_hi", "x_inv", "vss", 1.0, 0.13),
+     cap("COFFHI", "off_hi", "vss", OFF_CAP, OFF_CAP)]))
+groups.append(("hold-off detector", "",
+    inv("DLO", "off_lo", "run_lo") + inv("DHI", "off_hi", "run_hi")
+    + nand2("TAKE", "run_lo", "run_hi", "take") + inv("BUSY", "take", "busy")))
 
 # wake hold
 groups.append(("wake hold timer", "",

@@ -158,5 +158,8 @@ T {db0} 95 284 0 1 0.2 0.2 {}
 B 5 117.5 307.5 122.5 312.5 {name=out dir=out}
 L 7 100 310 120 310 {}
 T {out} 95 304 0 1 0.2 0.2 {}
+B 5 -122.5 -12.5 -117.5 -7.5 {name=ioff dir=inout}
+L 7 -120 -10 -100 -10 {}
+T {ioff} -95 -16 0 0 0.2 0.2 {}
 T {@symname} -30 -10 0 0 0.2 0.2 {}
 T {@name} -30 10 0 0 0.2 0.2 {}
