@@ -68,6 +68,7 @@ def func(table, folder):
     if len(expected) < 4:
         raise trip.MeasureError(f"the stimulus crosses the trips only {len(expected)} times")
     figure("wrong_edges", wrong)
+    figure("shortest_pulse_us", 1e6 * trip.shortest_pulse(run.edges))
 
 
 def static_trips(run, stop):
@@ -91,6 +92,38 @@ def hyst(table, folder):
     rise = [when for when, direction in run.edges if direction > 0][0]
     window = (run.t > start + 5e-6) & (run.t < rise)
     figure("sink_vds_mv", 1000 * float(np.min(trip.column(table, "ia")[window])))
+
+
+def crossings(run, folder, name):
+    """Trip errors of each wake of a slow-crossing run, in % of I_REF, with a line per wake in NAME_cases.txt."""
+    spans = run.wakes()
+    alpha = [float(np.interp(start + 0.5e-6, run.t, run.alpha)) for start, _ in spans]
+    beta = [float(np.interp(start + 0.5e-6, run.t, run.beta)) for start, _ in spans]
+    errors = trip.trip_errors(run.edges, run.t, run.signal, spans,
+                              [a * trip.I_REF_UA for a in alpha], [b * trip.I_REF_UA for b in beta])
+    with open(Path(folder) / f"{name}_cases.txt", "w") as notes:
+        for (start, _), a, b, (rise, fall) in zip(spans, alpha, beta, errors):
+            notes.write(f"wake at {start * 1e6:.2f} us, alpha {a:.4f}, beta {b:.4f}: upper trip error "
+                        f"{100 * rise / trip.I_REF_UA:+.3f} %, lower {100 * fall / trip.I_REF_UA:+.3f} % of I_REF\n")
+    return spans, errors
+
+
+def trips(table, folder):
+    run = Run(table)
+    spans, errors = crossings(run, folder, "trips")
+    upper = max((rise for rise, _ in errors), key=abs)
+    lower = max((fall for _, fall in errors), key=abs)
+    figure("error_pct", 100 * max(abs(upper), abs(lower)) / trip.I_REF_UA)
+    figure("upper_err_pct", 100 * upper / trip.I_REF_UA)
+    figure("lower_err_pct", 100 * lower / trip.I_REF_UA)
+    figure("extra_edges", trip.extra_edges(run.edges, spans))
+
+
+def noisy(table, folder):
+    run = Run(table)
+    spans, _ = crossings(run, folder, "noisy")
+    figure("extra_edges", trip.extra_edges(run.edges, spans))
+    figure("shortest_pulse_us", 1e6 * trip.shortest_pulse(run.edges))
 
 
 def sine20k(table, folder):
@@ -222,7 +255,7 @@ def loop(table, folder):
 
 
 BENCHES = {"func": func, "hyst": hyst, "sine20k": sine20k, "wake": wake, "supply": supply,
-           "dnl": dnl, "loop": loop}
+           "dnl": dnl, "loop": loop, "trips": trips, "noisy": noisy}
 
 
 def main(argv):

@@ -195,3 +195,36 @@ def settle_time(t, y, start, final, band):
     if last + 1 >= len(t):
         return np.inf
     return float(t[last + 1] - start)
+
+
+def trip_errors(edges, t, signal, spans, upper, lower):
+    """Signal at the first rising edge and the first falling edge after it in each span, less +upper and -lower.
+
+    spans: [(start, stop)] of the awake intervals; upper, lower: the ideal trip magnitudes of each span.
+    Returns [(rise_error, fall_error)] in the signal's unit.
+    """
+    if not (len(spans) == len(upper) == len(lower)):
+        raise MeasureError("one upper and one lower trip are needed for every span")
+    errors = []
+    for (start, stop), high, low in zip(spans, upper, lower):
+        inside = [(when, direction) for when, direction in edges if start < when < stop]
+        rises = [when for when, direction in inside if direction > 0]
+        if not rises:
+            raise MeasureError(f"no rising edge between {start * 1e6:.2f} and {stop * 1e6:.2f} us")
+        falls = [when for when, direction in inside if direction < 0 and when > rises[0]]
+        if not falls:
+            raise MeasureError(f"no falling edge after the rise at {rises[0] * 1e6:.2f} us")
+        errors.append((float(np.interp(rises[0], t, signal)) - high, float(np.interp(falls[0], t, signal)) + low))
+    return errors
+
+
+def extra_edges(edges, spans):
+    """Edges in each span beyond one rise and one fall."""
+    return sum(max(0, len([when for when, _ in edges if start < when < stop]) - 2) for start, stop in spans)
+
+
+def shortest_pulse(edges):
+    """Shortest time between two successive edges, high or low pulse."""
+    if len(edges) < 2:
+        raise MeasureError("fewer than two edges, so no pulse")
+    return float(np.min(np.diff([when for when, _ in edges])))

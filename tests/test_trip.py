@@ -75,7 +75,7 @@ def test_a_far_edge_counts_as_missing_and_extra():
 def test_func_known_good_run(tmp_path):
     result, figures = post("func", "func_good.dat", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures == {"wrong_edges": 0}
+    assert figures["wrong_edges"] == 0
 
 
 def test_func_with_inverted_decision(tmp_path):
