@@ -32,10 +32,10 @@ xload dvdd 0 out logic_load
 ac lin 1 1k 1k
 let gohm = -1 / real(i(vprobe)) / 1e9
 echo "iref_rout_gohm = $&gohm"
-save v(sig) v(out) v(pd) v(vdd) v(dvdd) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) i(vsupply) i(viref) v(xdut.xsplit.xsteer.off_lo) v(xdut.xsplit.xsteer.off_hi) v(xdut.xsplit.xsteer.busy)
+save v(sig) v(out) v(pd) v(vdd) v(dvdd) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) i(vsupply) i(viref)
 tran 20n 75u 0 100n
 set wr_singlescale
 set wr_vecnames
-wrdata supply.dat v(sig) v(out) v(pd) v(vdd) v(dvdd) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) i(vsupply) i(viref) v(xdut.xsplit.xsteer.off_lo) v(xdut.xsplit.xsteer.off_hi) v(xdut.xsplit.xsteer.busy)
+wrdata supply.dat v(sig) v(out) v(pd) v(vdd) v(dvdd) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) i(vsupply) i(viref)
 .endc
 .end

@@ -118,6 +118,13 @@ def trips(table, folder):
     figure("lower_err_pct", 100 * lower / trip.I_REF_UA)
     figure("extra_edges", trip.extra_edges(run.edges, spans))
 
+    # hold-off after each edge, from the timer's busy signal
+    holds = trip.pulse_widths(run.t, trip.column(table, "busy"), run.vdd)
+    if len(holds) < len(run.edges):
+        raise trip.MeasureError(f"{len(run.edges)} edges of out but only {len(holds)} hold-offs")
+    figure("holdoff_min_us", 1e6 * min(holds))
+    figure("holdoff_max_us", 1e6 * max(holds))
+
 
 def noisy(table, folder):
     run = Run(table)

@@ -228,3 +228,15 @@ def shortest_pulse(edges):
     if len(edges) < 2:
         raise MeasureError("fewer than two edges, so no pulse")
     return float(np.min(np.diff([when for when, _ in edges])))
+
+
+def pulse_widths(t, v, high):
+    """Widths of the high pulses of a logic waveform that both start and end inside it."""
+    rises = crossings(t, v, 0.5 * high, +1)
+    falls = crossings(t, v, 0.5 * high, -1)
+    widths = []
+    for start in rises:
+        later = falls[falls > start]
+        if len(later):
+            widths.append(float(later[0] - start))
+    return widths

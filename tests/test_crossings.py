@@ -61,7 +61,15 @@ def test_trips_picks_the_worst_error(tmp_path, case, worst, upper, lower):
     assert figures["upper_err_pct"] == pytest.approx(upper, abs=0.3)
     assert figures["lower_err_pct"] == pytest.approx(lower, abs=0.3)
     assert figures["extra_edges"] == 0
+    assert figures["holdoff_min_us"] == pytest.approx(0.3, abs=0.1)
+    assert figures["holdoff_max_us"] == pytest.approx(0.5, abs=0.1)
     assert (tmp_path / "trips_cases.txt").read_text().count("wake at") == 3
+
+
+def test_pulse_widths_skip_a_cut_pulse():
+    t = np.linspace(0, 10, 1001)
+    v = np.where((t > 1) & (t < 1.5) | (t > 4) & (t < 6) | (t > 9.5), 1.0, 0.0)
+    assert trip.pulse_widths(t, v, 1.0) == pytest.approx([0.5, 2.0], abs=0.02)
 
 
 def test_trips_without_a_fall_fails(tmp_path):

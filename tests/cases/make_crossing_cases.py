@@ -13,9 +13,10 @@ from make_cases import BITS, trigger, write  # noqa: E402
 PAIRS = [(0, 0), (31, 31), (47, 15)]
 
 
-def crossing_run(errors, runt=None):
+def crossing_run(errors, holds, runt=None):
     """Three wakes, each a ramp up through +alpha and down through -beta; errors: [(upper, lower)] in uA.
 
+    holds: widths of the busy pulses after the edges of out, taken in turn.
     runt: (time, width) of an extra low pulse cut into a high stretch of out.
     """
     t = np.arange(0, 150e-6, 0.1e-6)
@@ -40,8 +41,12 @@ def crossing_run(errors, runt=None):
     out = trigger(t, signal, upper, lower, pd, vdd, 0.0)
     if runt:
         out[(t >= runt[0]) & (t < runt[0] + runt[1])] = 0.0
+    busy = np.zeros_like(t)
+    for k, edge in enumerate(np.nonzero(np.diff(out > 0.5 * vdd))[0]):
+        busy[(t > t[edge]) & (t <= t[edge] + holds[k % len(holds)])] = vdd
     columns = {"time": t, "v(sig)": signal, "v(out)": out, "v(pd)": dvdd * pd,
-               "v(vdd)": np.full_like(t, vdd), "v(dvdd)": np.full_like(t, dvdd)}
+               "v(vdd)": np.full_like(t, vdd), "v(dvdd)": np.full_like(t, dvdd),
+               "v(xdut.xsplit.xsteer.busy)": busy}
     for name, code in (("a", a_code), ("b", b_code)):
         for bit in BITS:
             columns[f"v({name}{bit})"] = dvdd * ((code >> bit) & 1)
@@ -50,10 +55,11 @@ def crossing_run(errors, runt=None):
 
 if __name__ == "__main__":
     # worst upper error +12 nA at 31/31, worst lower -9 nA at 47/15
-    write("trips_upper_worst.dat", crossing_run([(0.004, 0.002), (0.012, -0.003), (-0.005, -0.009)]))
-    # the same sizes with upper and lower swapped
-    write("trips_lower_worst.dat", crossing_run([(0.002, 0.004), (-0.003, 0.012), (-0.009, -0.005)]))
+    # hold-offs of 0.3 and 0.5 us, the short one first
+    write("trips_upper_worst.dat", crossing_run([(0.004, 0.002), (0.012, -0.003), (-0.005, -0.009)], [0.3e-6, 0.5e-6]))
+    # the same sizes with upper and lower swapped, and the long hold-off first
+    write("trips_lower_worst.dat", crossing_run([(0.002, 0.004), (-0.003, 0.012), (-0.009, -0.005)], [0.5e-6, 0.3e-6]))
     # no error, and a 0.3 us runt in the high stretch of the second wake
-    write("noisy_runt.dat", crossing_run([(0, 0)] * 3, runt=(70e-6, 0.3e-6)))
+    write("noisy_runt.dat", crossing_run([(0, 0)] * 3, [0.4e-6], runt=(70e-6, 0.3e-6)))
     # the third wake never falls: its lower trip lies beyond the ramp
-    write("trips_no_fall.dat", crossing_run([(0, 0), (0, 0), (0, -0.2)]))
+    write("trips_no_fall.dat", crossing_run([(0, 0), (0, 0), (0, -0.2)], [0.4e-6]))
