@@ -10,7 +10,8 @@ decision stick comes from swapping the ladders, and it reaches N2 only through A
 (C_f over g1). Until then any kick on N2 or N1 (switch charge from the feed steering, A2's own
 kickback) can turn A2 back for a moment. ff_hot has the fastest A2 and the smallest g1 margin.
 
-This is not fixed yet. Two ways are open: a small built-in hysteresis in A2's first stage (each mV
-costs about 14 nA of width at tt), or a short hold-off in trip_steer that keeps a new decision for a
-fixed time longer than the swap. The hysteresis and function rows at ff_hot stay on the pending list
-until then. Run: `signoff run signoff/trip.toml` through `.ci/run`, hyst and func at ff_hot.
+Two ways were open: a small built-in hysteresis in A2's first stage (each mV costs about 14 nA of
+width at tt), or a short hold-off in trip_steer that keeps a new decision for a fixed time longer
+than the swap. We built the hold-off, together with feed switches that make before they break
+(see the note on the decision hold-off). Run: `signoff run signoff/trip.toml` through `.ci/run`,
+hyst and func at ff_hot.
