@@ -118,10 +118,11 @@ def trips(table, folder):
     figure("lower_err_pct", 100 * lower / trip.I_REF_UA)
     figure("extra_edges", trip.extra_edges(run.edges, spans))
 
-    # hold-off after each edge, from the timer's busy signal
-    holds = trip.pulse_widths(run.t, trip.column(table, "busy"), run.vdd)
-    if len(holds) < len(run.edges):
-        raise trip.MeasureError(f"{len(run.edges)} edges of out but only {len(holds)} hold-offs")
+    # hold-off after each edge, from the timer's busy signal; power-down clears a hold-off early
+    holds = trip.pulse_widths(run.t, trip.column(table, "busy"), run.vdd, run.active)
+    awake = [when for when, _ in run.edges if run.active[np.searchsorted(run.t, when)]]
+    if len(holds) < len(awake):
+        raise trip.MeasureError(f"{len(awake)} edges of out while awake but only {len(holds)} hold-offs")
     figure("holdoff_min_us", 1e6 * min(holds))
     figure("holdoff_max_us", 1e6 * max(holds))
 

@@ -230,13 +230,16 @@ def shortest_pulse(edges):
     return float(np.min(np.diff([when for when, _ in edges])))
 
 
-def pulse_widths(t, v, high):
-    """Widths of the high pulses of a logic waveform that both start and end inside it."""
+def pulse_widths(t, v, high, active=None):
+    """Widths of the high pulses of a logic waveform that both start and end inside it.
+
+    active: optional boolean samples; a pulse that ends where active is false is left out.
+    """
     rises = crossings(t, v, 0.5 * high, +1)
     falls = crossings(t, v, 0.5 * high, -1)
     widths = []
     for start in rises:
         later = falls[falls > start]
-        if len(later):
+        if len(later) and (active is None or active[np.searchsorted(t, later[0])]):
             widths.append(float(later[0] - start))
     return widths

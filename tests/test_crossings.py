@@ -72,6 +72,12 @@ def test_pulse_widths_skip_a_cut_pulse():
     assert trip.pulse_widths(t, v, 1.0) == pytest.approx([0.5, 2.0], abs=0.02)
 
 
+def test_pulse_widths_leave_out_a_pulse_cut_by_power_down():
+    t = np.linspace(0, 10, 1001)
+    v = np.where((t > 1) & (t < 1.5) | (t > 4) & (t < 4.05), 1.0, 0.0)
+    assert trip.pulse_widths(t, v, 1.0, t < 4.02) == pytest.approx([0.5], abs=0.02)
+
+
 def test_trips_without_a_fall_fails(tmp_path):
     result, _ = post("trips", "trips_no_fall.dat", tmp_path)
     assert result.returncode != 0
