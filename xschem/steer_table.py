@@ -1,7 +1,7 @@
 """trip_steer device table, gate by gate. xschem/steer_sheet.py types it out as the schematic."""
 N = dict(w=0.3, l=0.13)     # logic NMOS: shortest L leaks least
 P = dict(w=0.5, l=0.3)      # logic PMOS: L 0.3u cuts off-leakage 8x against 0.13u
-OFF_CAP = 12e-6             # side of each hold-off MIM
+OFF_CAP = 11.4e-6            # side of each hold-off MIM
 PORTS = ("vdd vss pd_in a5 a4 a3 a2 a1 a0 b5 b4 b3 b2 b1 b0 cmp ihold pd pdb hold en_a en_an en_b en_bn "
          "sa5 sa4 sa3 sa2 sa1 sa0 da5 da4 da3 da2 da1 da0 sb5 sb4 sb3 sb2 sb1 sb0 db5 db4 db3 db2 db1 db0 out ioff").split()
 devs = []      # (name, kind, pins dict, params dict)
@@ -87,7 +87,7 @@ groups.append(("hold-off timers", "",
      pmos("PSTHI", "off_hi", "x_inv", "ioff"), nmos("NRSTHI", "off_hi", "x_inv", "vss", 1.0, 0.13),
      cap("COFFHI", "off_hi", "vss", OFF_CAP, OFF_CAP)]))
 groups.append(("hold-off detector", "",
-    inv("DLO", "off_lo", "run_lo") + inv("DHI", "off_hi", "run_hi")
+    inv("DLO", "off_lo", "run_lo", wp=3.0) + inv("DHI", "off_hi", "run_hi", wp=3.0)
     + nand2("TAKE", "run_lo", "run_hi", "take") + inv("BUSY", "take", "busy")))
 
 # wake hold
