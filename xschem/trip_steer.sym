@@ -161,5 +161,8 @@ T {out} 95 294 0 1 0.2 0.2 {}
 B 5 117.5 317.5 122.5 322.5 {name=vgl dir=out}
 L 7 100 320 120 320 {}
 T {vgl} 95 314 0 1 0.2 0.2 {}
+B 5 -122.5 -22.5 -117.5 -17.5 {name=ioff dir=inout}
+L 7 -120 -20 -100 -20 {}
+T {ioff} -95 -26 0 0 0.2 0.2 {}
 T {@symname} -30 -10 0 0 0.2 0.2 {}
 T {@name} -30 10 0 0 0.2 0.2 {}
