@@ -9,8 +9,8 @@ from steer_table import devs, groups, PORTS  # noqa: E402
 
 FOLDER = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
 
-INPUTS = ["pd_in"] + [f"a{i}" for i in range(5, -1, -1)] + [f"b{i}" for i in range(5, -1, -1)] + ["cmp"]
-INOUT = ["vdd", "vss", "vgl", "ihold", "ioff"]
+INPUTS = ["pd_in"] + [f"a{i}" for i in range(5, -1, -1)] + [f"b{i}" for i in range(5, -1, -1)] + ["cmp", "vgl"]
+INOUT = ["vdd", "vss", "ihold", "ioff"]
 OUTPUTS = [p for p in PORTS if p not in INPUTS + INOUT]
 NOTES = {
     "pd receiver": ["pd_in can sit 0.24 V under vdd. The diode MPRXD drops the source of MPRX below pd_in,",
