@@ -44,6 +44,10 @@ NOTES = {
                         "which partly cancels the MIM corner (small C at ff and 1.32 V).",
                         "No keeper: ihold goes on to vdd on its own current, which turns MPDET1 off.",
                         "A keeper that snapped ihold up made ngspice's step control collapse at the trip."],
+    "supply ramp detector": ["While vdd rises, CRAMP's current (0.38 pF at 0.12 V/us is 46 nA) is mirrored 20 times",
+                             "onto ihold, so the wake hold starts only once vdd has stopped rising. During a ramp",
+                             "the bias overdrives ihold and the hold would end before the bias settles.",
+                             "A supply step of more than about 40 mV in under 1 us also restarts the hold."],
 }
 
 lines = ["v {xschem version=3.4.8RC file_version=1.3}", "G {}", "K {}", "V {}", "S {}", "E {}",
