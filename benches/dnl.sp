@@ -17,11 +17,7 @@ vpd pdd 0 0
 rpd pdd pd 2k
 
 * code words from two swept voltages, each bit through 2 kohm
-* Between two codes the bits that change ramp over the middle half of the step, so that each
-* operating point starts close to the last one; at whole codes every bit is exact.
-.func digit(code, weight) {floor(code / weight + 1e-3) - 2 * floor(code / (2 * weight) + 1e-3)}
-.func bit(code, weight) {digit(floor(code + 1e-3), weight) + (digit(floor(code + 1e-3) + 1, weight)
-+ - digit(floor(code + 1e-3), weight)) * min(max((code - floor(code + 1e-3) - 0.25) / 0.5, 0), 1)}
+.func bit(code, weight) {floor(code / weight + 1e-3) - 2 * floor(code / (2 * weight) + 1e-3)}
 vcodea codea 0 0
 vcodeb codeb 0 0
 ba5 da5 0 v = {dvdd} * bit(v(codea), 32)
@@ -64,7 +60,7 @@ dc vsig -1.3 -0.2 0.05
 let difference = v(xdut.n2) - v(in)
 wrdata dnl_cal_a.dat difference v(out)
 alter vsig dc = -0.25
-dc vcodea 0 63 0.25
+dc vcodea 0 63 1
 let difference = v(xdut.n2) - v(in)
 wrdata dnl_sweep_a.dat difference v(out)
 
@@ -74,7 +70,7 @@ dc vsig 1.3 0.2 -0.05
 let difference = v(xdut.n2) - v(in)
 wrdata dnl_cal_b.dat difference v(out)
 alter vsig dc = 0.25
-dc vcodeb 0 63 0.25
+dc vcodeb 0 63 1
 let difference = v(xdut.n2) - v(in)
 wrdata dnl_sweep_b.dat difference v(out)
 .endc

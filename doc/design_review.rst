@@ -136,3 +136,124 @@ plan and the specification.
        plain code inverters was made.
      - every bench drives the inputs from a digital supply at the opposite extreme (2.4 V - vdd),
        so dnl and supply run at 1.32 V against 1.08 V and the reverse
+
+Second round: the decision hold-off, the ladder gate rail and the drawn core
+---------------------------------------------------------------------------
+
+After the first cut ran, runs of it showed a runt at slow trips, the ladders' DNL over mismatch and a
+trip offset at ff_hot. The fixes changed the plan, and the changes were read again by two reviewers
+who had no part in them. Findings 15 and 16 are the measured faults that started the change. Items
+M1 to M5 are faults measured on the landed first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 15
+     - On a 1 nA/us ramp at ff_hot out rose, fell 13 ns later and rose again, and the same runt
+       showed at ff and -40 C with alpha = beta = 1 on 5 nA/us. The ladder swap reaches A2 only
+       through A1's loop, and switch charge from the feed steering turned A2 back meanwhile.
+     - serious
+     - A decision hold-off in trip_steer. Each edge of out holds the decision for t_h (0.49 to
+       0.55 us), timed by ioff on a MIM per state. The feed switches make before they break.
+     - function and hysteresis_width at every corner, ff_cold among them; trips (holdoff_shortest,
+       holdoff_longest); noisy (noisy_extra_edges)
+   * - 16
+     - Worst ladder DNL over 30 mismatch samples at tt had a median of 0.74 LSB and a maximum of
+       1.58 LSB with the 0.32 um2 unit, which had been sized against gate current at ff_hot.
+     - serious
+     - Ladder gates on the rail vgl, about 0.5 V above vbuf, and a 1.2 um by 4.8 um unit.
+     - core_dnl_mismatch (trip_core, 30 samples at tt, 3 sigma); dnl_alpha and dnl_beta at every
+       corner; core_dnl at every corner
+   * - 17
+     - A power-down entered during a hold-off froze its timer half-way, so its detector could draw
+       up to 1 uA, or the node floated and fired in power-down.
+     - serious
+     - pd ties both timer nodes to rails and clears the hold-off; the wake hold alone governs
+       release.
+     - supply at ff_hot with power-down entered 0.3 us after out rises (powerdown_current); wake
+   * - 18
+     - At ss_cold a 5 nA/us crossing at a code other than 31 stopped ngspice as N2 crossed N1,
+       before out moved.
+     - serious
+     - The stop did not come back on the landed circuit: the trips bench crosses both trips at five
+       code pairs at 5 nA/us at every corner, and ran through at ss_cold before and after the
+       hold-off. A2 is unchanged. ff_cold is among the corners.
+     - trips (trip_error) and hyst at every corner
+   * - 19
+     - A unipolar carrier burst never reaches the lower trip, so out stays high for the burst.
+     - minor
+     - The input is bipolar by the specification; the ports table says so.
+     - none beyond the bipolar benches
+   * - 20
+     - t_h was sized from C_f/g1, but the runt rose again 16 ns after the first edge, and nothing
+       measured the shortest pulse.
+     - minor
+     - t_h sized from the measured ring of N2 - N1 after the swap at code 0 at ff_hot.
+     - func (shortest_pulse_us); trips (holdoff_shortest)
+   * - 21
+     - The plan counted 58 core units where the schematic had 56.
+     - minor
+     - Corrected: 37 units a ladder, four feed switches and M1.
+     - LVS of the drawn core (trip_core)
+   * - 22
+     - One unit per element still misses 0.5 LSB at 3 sigma.
+     - serious
+     - Leg 5, its two switches and rung 5 are four units each in series-parallel.
+     - core_dnl_mismatch
+   * - 23
+     - trip_bias's ladder replica on pdb no longer matched ladder A's path on vgl, so the sink ran
+       18% high or 5% low.
+     - serious
+     - The replica is one core unit on vgl over one on pdb, as ladder A's input and feed switch.
+     - hysteresis_width and feed_sink_headroom at every corner
+   * - 24
+     - Building M1 from the new unit on vdd would double g1.
+     - minor
+     - M1 is four units in series (g1 15.2 uS at tt in a block run).
+     - centre_shift_sigma, sine20k, loop
+   * - 25
+     - A shared poly line would short vgl to vdd where M1 or a feed switch sits in the array.
+     - minor
+     - Every unit brings its gate up on its own lane to its net's own Metal2 track.
+     - LVS of the drawn core
+   * - 26
+     - A MIM on vgl had no case and costs wake time.
+     - minor
+     - No MIM on vgl. The rail is two units in series fed 1.8 uA and settles within 1.3 us of a
+       wake.
+     - wake and wake_near_trip at every corner
+   * - M1
+     - Ladder DNL over mismatch was too large (median 0.74 LSB at tt).
+     - serious
+     - As finding 16.
+     - core_dnl_mismatch
+   * - M2
+     - The runt at slow trips also showed at ff and -40 C, and ss_cold stopped at a decision.
+     - serious
+     - As findings 15 and 18.
+     - function, hysteresis_width, trip_error at every corner
+   * - M3
+     - Both trips sat 1.5 to 2% of I_REF low at ff_hot.
+     - serious
+     - The ladders' share went with the gate rail. The rest comes from M1's gate current into N1.
+     - trip_error and function at ff_hot
+   * - M4
+     - make demo failed in a fresh clone, since nothing installed its plotting package.
+     - minor
+     - requirements.txt lists it, and .ci/run installs it and runs make demo once.
+     - .ci/run
+   * - M5
+     - The loop bench's margins came from a transient-fallback operating point, and trip_bias's
+       loops had no stability figure. No bench started the circuit from a supply ramp.
+     - serious
+     - The loop input sits 0.25 uA below zero so the operating point converges; trip_bias's two
+       loops are broken at their cascode gates and their MIM grew to 12 um square; a start-up bench
+       ramps vdd in 10 us with pd low, and with pd high then released.
+     - a1_phase_margin, buffer_phase_margin, bias_reference_phase_margin,
+       bias_copy_phase_margin, startup_quiet and startup_trips at every corner

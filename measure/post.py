@@ -227,12 +227,7 @@ def dnl(table, folder):
         high = trip.column(data, "v(out)") > 0.6
         if np.any(high) if name.endswith("_a") else not np.all(high):
             raise trip.MeasureError(f"{name}: out is not in the state of its ladder throughout")
-        swept, reading = trip.column(data, "v-sweep"), trip.column(data, "difference")
-        if name.startswith("sweep"):
-            # the deck steps a quarter code at a time; only whole codes are read
-            whole = np.abs(swept - np.round(swept)) < 1e-6
-            swept, reading = swept[whole], reading[whole]
-        sweeps[name] = (swept, reading)
+        sweeps[name] = (trip.column(data, "v-sweep"), trip.column(data, "difference"))
     alpha = -ladder_levels(sweeps["cal_a"], sweeps["sweep_a"][1])
     beta = ladder_levels(sweeps["cal_b"], sweeps["sweep_b"][1])
     for name, levels in (("alpha_lsb", alpha), ("beta_lsb", beta)):

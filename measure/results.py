@@ -4,7 +4,7 @@ import csv
 import sys
 from collections import defaultdict
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
 
 # row, short name, limit, which value is the worst
 ROWS = [
@@ -22,27 +22,37 @@ ROWS = [
     ("a1_phase_margin", "A1 loop phase margin, worst code (deg)", "≥ 50", min),
     ("buffer_phase_margin", "Buffer phase margin, worst code (deg)", "≥ 50", min),
     ("feed_sink_headroom", "Ladder A feed sink V_DS (mV)", "≥ 100 (own row)", min),
+    ("bias_reference_phase_margin", "trip_bias reference loop phase margin (deg)", "≥ 50 (own row)", min),
+    ("bias_copy_phase_margin", "trip_bias copy loop phase margin (deg)", "≥ 50 (own row)", min),
+    ("trip_error", "Worst trip error, five code pairs (% of I_REF)", "1.56 (own row)", max),
+    ("holdoff_shortest", "Shortest decision hold-off (us)", "≥ 0.25 (own row)", min),
+    ("holdoff_longest", "Longest decision hold-off (us)", "0.6 (own row)", max),
+    ("noisy_extra_edges", "Extra edges, noisy slow crossings", "0 (own row)", max),
+    ("startup_quiet", "Edges before the input, after a supply ramp", "0 (own row)", max),
+    ("startup_trips", "First trips after a supply ramp, error (LSB)", "1 (own row)", max),
 ]
 
 
 def main(argv):
     path = argv[1] if len(argv) > 1 else "build/signoff/trip/spec/values.csv"
     found = defaultdict(list)
+    netlists = defaultdict(set)
     try:
         with open(path) as handle:
             for record in csv.DictReader(handle):
                 corner = record["where"].split()[0].rstrip(",")
                 found[(record["row"], corner)].append(float(record["value"]))
+                netlists[record["row"]].add(record["netlist"])
     except FileNotFoundError:
         sys.exit(f"{path}: no such file; run signoff first")
-    print("| Figure | " + " | ".join(CORNERS) + " | Limit |")
-    print("|---|" + "---|" * (len(CORNERS) + 1))
+    print("| Figure | " + " | ".join(CORNERS) + " | Limit | Netlist |")
+    print("|---|" + "---|" * (len(CORNERS) + 2))
     for row, name, limit, worst in ROWS:
         cells = []
         for corner in CORNERS:
             values = found.get((row, corner))
             cells.append(f"{worst(values):.3g}" if values else "")
-        print(f"| {name} | " + " | ".join(cells) + f" | {limit} |")
+        print(f"| {name} | " + " | ".join(cells) + f" | {limit} | {', '.join(sorted(netlists[row]))} |")
 
 
 if __name__ == "__main__":
