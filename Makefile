@@ -45,11 +45,13 @@ rules: build/layout/trip_core.gds
 layout-plot: build/layout/trip_core.gds
 	$(KLAYOUT_PYTHON) layout/plot.py $< doc/plots/trip_core_layout.png
 
-# typed-out schematics must equal what their scripts write
+# typed-out schematics and decks must equal what their scripts write
 generated:
 	@rm -rf build/generated && mkdir -p build/generated
 	$(PYTHON) xschem/unit_cells.py build/generated
 	$(PYTHON) xschem/steer_sheet.py build/generated
+	$(PYTHON) benches/dnl_deck.py > build/generated/dnl.sp
+	@cmp -s build/generated/dnl.sp benches/dnl.sp || { echo "benches/dnl.sp differs from benches/dnl_deck.py's output"; exit 1; }
 	@for f in trip_mocd.sch trip_mocd.sym trip_core.sch trip_core.sym trip_steer.sch trip_steer.sym; do \
 	  cmp -s build/generated/$$f xschem/$$f || { echo "xschem/$$f differs from its script's output"; exit 1; }; done
 

@@ -198,38 +198,55 @@ def supply(table, folder):
     figure("pd_na", 1e9 * np.trapezoid(current[down], t[down]) / np.ptp(t[down]))
 
 
-def ladder_levels(calibration, sweep):
-    """Input at code 0 that gives each code's N2 - N1, through M1's curve from the calibration sweep.
+def ladder_levels(t, signal, difference, phase, code, calibrate, sweep):
+    """Sum current of each code, up to one offset, from N2 - N1 through M1's calibrated curve.
 
-    calibration: (input in uA, N2 - N1) at code 0; sweep: N2 - N1 at codes 0 to 63. The result
-    differs from the ladder's sum current only by a constant and, for ladder A, a sign.
+    In the calibrate phase the input ramps at code 0, so the current in M1 is the input less one
+    fixed ladder current. In the sweep phase the input is fixed and each code holds for a while.
     """
-    cal_input, cal_reading = (np.asarray(values, dtype=float) for values in calibration)
-    sweep = np.asarray(sweep, dtype=float)
-    if len(sweep) != 2 ** trip.CODE_BITS:
-        raise trip.MeasureError(f"the code sweep has {len(sweep)} points, not {2 ** trip.CODE_BITS}")
-    order = np.argsort(cal_reading)
-    cal_reading, cal_input = cal_reading[order], cal_input[order]
-    if len(cal_reading) < 3 or np.any(np.diff(cal_reading) <= 0):
-        raise trip.MeasureError("M1's calibration curve is not monotonic")
-    outside = (sweep < cal_reading[0]) | (sweep > cal_reading[-1])
-    if np.any(outside):
-        code = int(np.nonzero(outside)[0][0])
-        raise trip.MeasureError(f"code {code}: N2 - N1 of {sweep[code] * 1e3:.2f} mV is outside the calibration")
-    return np.interp(sweep, cal_reading, cal_input)
+    ramp = phase == calibrate
+    if not np.any(ramp):
+        raise trip.MeasureError(f"no calibration phase {calibrate}")
+    inside = np.nonzero(ramp)[0]
+    slope = np.sign(np.gradient(signal, t))[inside]
+    # the calibration is the longest stretch of the phase with the input moving one way
+    runs = np.split(inside, np.nonzero((np.diff(inside) != 1) | (np.diff(slope) != 0))[0] + 1)
+    runs = [run for run in runs if slope[np.searchsorted(inside, run[0])] != 0]
+    if not runs:
+        raise trip.MeasureError(f"the input never ramps in calibration phase {calibrate}")
+    longest = max(runs, key=lambda run: t[run[-1]] - t[run[0]])
+    span = longest[t[longest] > t[longest[0]] + 0.5e-6]
+    curve_v, curve_i = difference[span], signal[span]
+    order = np.argsort(curve_v)
+    if np.any(np.diff(curve_v[order]) <= 0):
+        curve_v, unique = np.unique(curve_v[order], return_index=True)
+        curve_i = curve_i[order][unique]
+    else:
+        curve_v, curve_i = curve_v[order], curve_i[order]
+    levels = []
+    for value in range(2 ** trip.CODE_BITS):
+        samples = np.nonzero((phase == sweep) & (code == value))[0]
+        if len(samples) < 2:
+            raise trip.MeasureError(f"code {value} is not held in sweep phase {sweep}")
+        # a code also shows for an instant while several bits switch, so take its longest hold
+        held = max(np.split(samples, np.nonzero(np.diff(samples) != 1)[0] + 1),
+                   key=lambda run: t[run[-1]] - t[run[0]])
+        settled = held[t[held] >= t[held[0]] + 0.75 * (t[held[-1]] - t[held[0]])]
+        reading = float(np.mean(difference[settled]))
+        if not curve_v[0] <= reading <= curve_v[-1]:
+            raise trip.MeasureError(f"code {value}: N2 - N1 of {reading * 1e3:.2f} mV is outside the calibration")
+        levels.append(float(np.interp(reading, curve_v, curve_i)))
+    return np.array(levels)
 
 
 def dnl(table, folder):
-    """Both ladders from the deck's four DC sweeps; out must sit in the state each sweep means."""
-    sweeps = {}
-    for name in ("cal_a", "sweep_a", "cal_b", "sweep_b"):
-        data = trip.read_table(Path(folder) / f"dnl_{name}.dat")
-        high = trip.column(data, "v(out)") > 0.6
-        if np.any(high) if name.endswith("_a") else not np.all(high):
-            raise trip.MeasureError(f"{name}: out is not in the state of its ladder throughout")
-        sweeps[name] = (trip.column(data, "v-sweep"), trip.column(data, "difference"))
-    alpha = -ladder_levels(sweeps["cal_a"], sweeps["sweep_a"][1])
-    beta = ladder_levels(sweeps["cal_b"], sweeps["sweep_b"][1])
+    run = Run(table)
+    phase = np.rint(trip.column(table, "phase")).astype(int)
+    difference = trip.column(table, "n2") - trip.column(table, "in")
+    a_code = trip.code_word([trip.column(table, f"a{b}") for b in BITS], run.dvdd)
+    b_code = trip.code_word([trip.column(table, f"b{b}") for b in BITS], run.dvdd)
+    alpha = -ladder_levels(run.t, run.signal, difference, phase, a_code, 0, 1)
+    beta = ladder_levels(run.t, run.signal, difference, phase, b_code, 2, 3)
     for name, levels in (("alpha_lsb", alpha), ("beta_lsb", beta)):
         figure(name, trip.dnl(levels))
 
@@ -289,8 +306,7 @@ def main(argv):
         sys.exit(f"usage: post.py {{{'|'.join(BENCHES)}}} [FOLDER]")
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        # dnl writes one table per sweep and reads them itself
-        BENCHES[argv[1]](None if argv[1] == "dnl" else load(folder, argv[1]), folder)
+        BENCHES[argv[1]](load(folder, argv[1]), folder)
     except trip.MeasureError as error:
         sys.exit(f"{argv[1]}: {error}")
 

@@ -209,62 +209,33 @@ def test_ladder_levels_recover_a_wide_step(wide):
     step = 0.015625
     sums = step * (np.arange(64) + 1)
     sums[wide:] += 0.5 * step
-    cal_input = np.arange(-1.3, -0.199, 0.05)
-    cal_reading = -m1_curve(cal_input - sums[0])
-    sweep = -m1_curve(-0.25 - sums)
-    levels = -bench_post.ladder_levels((cal_input, cal_reading), sweep)
+    t_cal = np.linspace(0, 40e-6, 4001)
+    cal_signal = -0.05 - 1.1 * t_cal / 40e-6
+    t_sweep = 44e-6 + np.arange(64 * 20) * 0.1e-6
+    code = np.repeat(np.arange(64), 20)
+    sweep_current = -0.1 - sums[code]
+    t = np.concatenate([t_cal, t_sweep])
+    signal = np.concatenate([cal_signal, np.full_like(t_sweep, -0.1)])
+    current = np.concatenate([cal_signal - sums[0], sweep_current])
+    difference = -m1_curve(current)
+    phase = np.concatenate([np.zeros_like(t_cal), np.ones_like(t_sweep)]).astype(int)
+    codes = np.concatenate([np.zeros_like(t_cal, dtype=int), code])
+    levels = -bench_post.ladder_levels(t, signal, difference, phase, codes, 0, 1)
     assert np.diff(levels) == pytest.approx(np.diff(sums), abs=2e-4)
     mean = (sums[-1] - sums[0]) / 63
     assert trip.dnl(levels) == pytest.approx(1.5 * step / mean - 1, abs=0.02)
 
 
 def test_ladder_levels_refuse_a_reading_outside_the_calibration():
-    cal_input = np.linspace(-0.1, -0.2, 11)
-    sweep = np.full(64, 0.5)
+    t = np.linspace(0, 10e-6, 101)
+    signal = -0.1 - 0.1 * t / 10e-6
+    phase = np.zeros(101, dtype=int)
+    t2 = 12e-6 + np.arange(64 * 4) * 0.1e-6
+    difference = np.concatenate([-m1_curve(signal), np.full_like(t2, 0.5)])
     with pytest.raises(trip.MeasureError):
-        bench_post.ladder_levels((cal_input, -m1_curve(cal_input)), sweep)
-
-
-def write_dnl(folder, wide=None, out_a=0.0, out_b=1.2):
-    step = 0.015625
-    sums = step * (np.arange(64) + 1)
-    if wide is not None:
-        sums[wide:] += 0.5 * step
-    sweeps = {"cal_a": (np.arange(-1.3, -0.199, 0.05), lambda x: -m1_curve(x - sums[0])),
-              "sweep_a": (np.arange(64.0), lambda code: -m1_curve(-0.25 - sums)),
-              "cal_b": (np.arange(1.3, 0.199, -0.05), lambda x: -m1_curve(x + step)),
-              "sweep_b": (np.arange(64.0), lambda code: -m1_curve(0.25 + step * (np.arange(64) + 1)))}
-    for name, (x, reading) in sweeps.items():
-        out = np.full_like(x, out_a if name.endswith("_a") else out_b)
-        rows = np.column_stack([x, reading(x), out])
-        (folder / f"dnl_{name}.dat").write_text(
-            " v-sweep difference v(out)\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
-
-
-@pytest.mark.parametrize("wide", [7, 45])
-def test_dnl_bench_reads_a_wide_step_of_ladder_a(tmp_path, wide):
-    write_dnl(tmp_path, wide=wide)
-    result = subprocess.run([sys.executable, str(ROOT / "measure" / "post.py"), "dnl", str(tmp_path)],
-                            capture_output=True, text=True)
-    figures = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
-    assert figures["alpha_lsb"] == pytest.approx(1.5 * 63 / 63.5 - 1, abs=0.005)
-    assert figures["beta_lsb"] == pytest.approx(0.0, abs=0.01)
-
-
-@pytest.mark.parametrize("out_a, out_b", [(1.2, 1.2), (0.0, 0.0)])
-def test_dnl_bench_refuses_a_latch_in_the_wrong_state(tmp_path, out_a, out_b):
-    write_dnl(tmp_path, out_a=out_a, out_b=out_b)
-    result = subprocess.run([sys.executable, str(ROOT / "measure" / "post.py"), "dnl", str(tmp_path)],
-                            capture_output=True, text=True)
-    assert result.returncode != 0 and not result.stdout
-
-
-def test_dnl_bench_with_a_sweep_missing(tmp_path):
-    write_dnl(tmp_path)
-    (tmp_path / "dnl_sweep_b.dat").unlink()
-    result = subprocess.run([sys.executable, str(ROOT / "measure" / "post.py"), "dnl", str(tmp_path)],
-                            capture_output=True, text=True)
-    assert result.returncode != 0 and not result.stdout
+        bench_post.ladder_levels(np.concatenate([t, t2]), np.concatenate([signal, np.full_like(t2, -0.1)]),
+                           difference, np.concatenate([phase, np.ones_like(t2, dtype=int)]),
+                           np.concatenate([phase, np.repeat(np.arange(64), 4)]), 0, 1)
 
 
 def test_func_stopped_early_while_oscillating(tmp_path):

@@ -47,7 +47,8 @@ NOTES = {
     "supply ramp detector": ["While vdd rises, CRAMP's current (0.38 pF at 0.12 V/us is 46 nA) is mirrored 20 times",
                              "onto ihold, so the wake hold starts only once vdd has stopped rising. During a ramp",
                              "the bias overdrives ihold and the hold would end before the bias settles.",
-                             "A supply step of more than about 40 mV in under 1 us also restarts the hold."],
+                             "MNARM arms the mirror only while hold is high, so a supply step in normal operation",
+                             "cannot restart the hold. Shortest L: at 0.5u the mirror leaked about 100 nA at ff_hot."],
 }
 
 lines = ["v {xschem version=3.4.8RC file_version=1.3}", "G {}", "K {}", "V {}", "S {}", "E {}",
