@@ -257,3 +257,58 @@ M1 to M5 are faults measured on the landed first cut.
        ramps vdd in 10 us with pd low, and with pd high then released.
      - a1_phase_margin, buffer_phase_margin, bias_reference_phase_margin,
        bias_copy_phase_margin, startup_quiet and startup_trips at every corner
+
+Third round: changes beyond the plan
+------------------------------------
+
+Three changes went beyond the plan: a supply ramp detector on the wake hold, a gate rail of two
+units in series, and the dnl bench. One fresh reviewer read them with the specification and the
+plan, and worked the cases below with hand figures and small block runs of the timer and of the rail
+alone. The whole circuit was not part of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R3-1
+     - The ramp detector stayed armed in normal operation. A legal supply move of 1.08 to 1.32 V in
+       2 us, long after power-up, pulled ihold from 1.08 V to 0.2 to 0.5 V, below the detector's
+       threshold, and restarted the wake hold for 5.4 us at tt, which forces out low.
+     - serious
+     - The mirror is armed only while hold is high, through a series NMOS on hold.
+     - startup (a 10 us ramp with pd low keeps the hold armed); the supply step itself has no bench
+   * - R3-2
+     - After a ramp the diode node decays slowly, so a pd released within about 5 us of the supply
+       settling gets a wake hold of 4.6 to 8.8 us (timer block run), past the 5 us release.
+     - minor
+     - Not mended. The datasheet asks for pd to stay high for 20 us after vdd settles, which the
+       control logic will sequence.
+     - none yet
+   * - R3-3
+     - The detector's 6u/0.5u mirror leaked 76 to 107 nA at ff and 85 C, which lengthened every
+       ff_hot wake hold from 1.98 to 2.62 us.
+     - minor
+     - Both devices at L = 0.13 um (0.15u diode, 3u mirror, ratio 20).
+     - wake at ff_hot
+   * - R3-4
+     - vgl still slews when the wake hold ends, and the channel charge of the idle ladder's units
+       reaches N1. A hand estimate gave 37 nA into N1 at ss_hot, against 31 nA of margin for a wake
+       at alpha = 1/16, beta = 1 with I_IN = +0.5 alpha.
+     - serious (estimated)
+     - A whole-circuit run of that wake at ss_hot held out low, as did a wake at alpha = 1/64 with
+       +7.8 nA. At ff_hot the second case rose, from the trip offset at ff_hot rather than the rail.
+     - wakesmall bench, row wake_small_code, at every corner
+   * - R3-5
+     - A DNL bench that holds the input away from the trip reads the sum-to-dump difference with
+       A1's output displaced from its level at a trip (up to 120 mV at code 63), so A1's finite gain
+       can enter the figure.
+     - minor
+     - Not mended. The bench steps codes in a transient with the input 0.5 uA beyond the idle code's
+       trips, so the displacement stays. Its effect depends on A1's gain at that output level,
+       which no run has measured.
+     - none yet

@@ -11,6 +11,7 @@ from measure import trip  # noqa: E402
 
 BITS = range(5, -1, -1)
 WATCHDOG_VOLTS = 15  # the func deck stops once out has swung through this much in all
+SMALL_CODE_ALPHA = 4 / 64  # wakes at alpha up to 1/16 are judged on their own
 
 
 def load(folder, bench):
@@ -155,7 +156,7 @@ def wake(table, folder):
     run = Run(table)
     difference = trip.column(table, "in") - trip.column(table, "n2")
     high = run.out > 0.5 * run.vdd
-    plain, near = [], []
+    plain, near, small = [], [], []
     for start, stop in run.wakes():
         inside = (run.t >= start) & (run.t <= stop)
         level = float(np.interp(start, run.t, run.signal))
@@ -174,15 +175,22 @@ def wake(table, folder):
             if np.any(high[inside]):
                 release = np.inf
         ratio = level / alpha if level > 0 else -level / beta
-        (near if 0.85 <= ratio <= 0.95 else plain).append(release)
+        if alpha <= SMALL_CODE_ALPHA:
+            small.append(release)
+        else:
+            (near if 0.85 <= ratio <= 0.95 else plain).append(release)
         with open(Path(folder) / "wake_cases.txt", "a") as notes:
             notes.write(f"wake at {start * 1e6:.2f} us, I_IN {level:+.3f} uA, alpha {alpha:.4f}, "
                         f"beta {beta:.4f}: release {release * 1e6:.3f} us\n")
-    if len(plain) != 4:
-        raise trip.MeasureError(f"expected four plain wake cases, found {len(plain)}")
-    figure("release_us", 1e6 * max(plain))
+    # the wake bench has four plain cases, the small-code bench none
+    if len(plain) not in (0, 4) or not plain and not small:
+        raise trip.MeasureError(f"expected four plain wake cases or small-code cases, found {len(plain)} and {len(small)}")
+    if plain:
+        figure("release_us", 1e6 * max(plain))
     if near:
         figure("near_release_us", 1e6 * max(near))
+    if small:
+        figure("small_release_us", 1e6 * max(small))
 
 
 def supply(table, folder):

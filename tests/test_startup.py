@@ -90,3 +90,41 @@ def test_startup_with_a_garbled_table(tmp_path):
     (tmp_path / "startup.dat").write_text("\n".join(text) + "\n")
     result, figures = run_post(tmp_path)
     assert result.returncode != 0 and not figures
+
+
+def write_wake(path, small_level, rise=None):
+    """Wake waveform at codes 3 then 0 with the input held; out stays low unless told."""
+    t = np.arange(0, 30e-6, 5e-9)
+    signal = np.where(t < 15.5e-6, small_level[0], small_level[1])
+    pd = np.where(((t > 4e-6) & (t < 15e-6)) | (t > 19e-6), 0.0, 1.2)
+    code_a = np.where(t < 17e-6, 3, 0)
+    since = np.where(t > 19e-6, t - 19e-6, t - 4e-6)
+    difference = np.where(pd > 0.6, 0.0, 0.05 * (1 - np.exp(-np.clip(since, 0, None) / 0.5e-6)))
+    out = np.where((t > rise) & (pd < 0.6), 1.2, 0.0) if rise else np.zeros_like(t)
+    columns = {"time": t, "v(sig)": signal, "v(out)": out, "v(pd)": pd, "v(vdd)": np.full_like(t, 1.2),
+               "v(dvdd)": np.full_like(t, 1.2), "v(in)": np.full_like(t, 0.25), "v(xdut.n2)": 0.25 - difference}
+    for bit in range(5, -1, -1):
+        columns[f"v(a{bit})"] = 1.2 * ((code_a >> bit) & 1)
+        columns[f"v(b{bit})"] = np.full_like(t, 1.2)
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in np.column_stack(list(columns.values())):
+            handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+
+
+def test_wake_at_small_codes_is_judged_apart(tmp_path):
+    write_wake(tmp_path / "wake.dat", (0.03125, 0.0078125))
+    result = subprocess.run([sys.executable, str(ROOT / "measure" / "post.py"), "wake", str(tmp_path)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert set(figures) == {"small_release_us"}
+    assert float(figures["small_release_us"]) == pytest.approx(0.5 * np.log(10), abs=0.05)
+
+
+def test_wake_at_small_codes_that_rises_never_releases(tmp_path):
+    write_wake(tmp_path / "wake.dat", (0.03125, 0.0078125), rise=21e-6)
+    result = subprocess.run([sys.executable, str(ROOT / "measure" / "post.py"), "wake", str(tmp_path)],
+                            capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["small_release_us"]) == np.inf
