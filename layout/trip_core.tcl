@@ -4,18 +4,18 @@
 
 set here [file dirname [file normalize [info script]]]
 
-# Unit size and M1 length
+# Unit and M1 sizes; M1's may name the unit's
 proc read_sizes {path} {
     set text [read [set channel [open $path]]]
     close $channel
-    foreach name {UNIT_W UNIT_L} {
-        if {![regexp -line "^$name = \"(\[0-9.\]+)u\"" $text -> value]} {
+    foreach name {UNIT_W UNIT_L M1_W M1_L} {
+        if {[regexp -line "^$name = \"(\[0-9.\]+)u\"" $text -> value]} {
+            set sizes($name) $value
+        } elseif {[regexp -line "^$name = (UNIT_\[WL\])$" $text -> other] && [info exists sizes($other)]} {
+            set sizes($name) $sizes($other)
+        } else {
             error "$path: no $name"
         }
-        set sizes($name) $value
-    }
-    if {![regexp -line {^M1_UNITS = ([0-9]+)} $text -> sizes(M1_UNITS)]} {
-        error "$path: no M1_UNITS"
     }
     return [array get sizes]
 }
@@ -85,33 +85,16 @@ proc quartet_items {} {
     return $items
 }
 
-proc draw {sizes} {
-    set width [dict get $sizes UNIT_W]
-    set length [dict get $sizes UNIT_L]
-    set m1_units [dict get $sizes M1_UNITS]
-
-    # Netlist
-    set units [dict merge [ladder a] [ladder b]]
-    foreach x {a b} {
-        dict set units M${x}_f [list f$x en_$x t$x]
-        dict set units M${x}_i [list f$x en_${x}n vbuf]
-    }
-    set chain [list n2]
-    for {set k 1} {$k < $m1_units} {incr k} { lappend chain m1_$k }
-    lappend chain in
-    set m1_names {}
-    for {set k 0} {$k < $m1_units} {incr k} {
-        set name M_m1_$k
-        dict set units $name [list [lindex $chain $k] on [lindex $chain [expr {$k + 1}]]]
-        lappend m1_names $name
-    }
-
-    # Unit from the kit's generator
+# One device from the kit's generator in its own cell; returns its outline and terminal taps.
+# Source and drain taps sit at different heights where the contact column allows, otherwise
+# both on its middle row, where their Metal2 bars still stay apart because they run to opposite
+# sides of the cell.
+proc device_cell {name width length} {
     set parameters [dict merge [sg13g2::sg13_lv_nmos_defaults] [list \
         w $width l $length nf 1 m 1 guard 0 topc 1 botc 0 doports 0 \
         viasrc 0 viadrn 0 viagate 0]]
     set parameters [sg13g2::sg13_lv_nmos_check $parameters]
-    load trip_unit
+    load $name
     box values 0 0 0 0
     sg13g2::sg13_lv_nmos_draw $parameters
     select top cell
@@ -124,18 +107,48 @@ proc draw {sizes} {
     select area pc
     set gate_contact [bbox_nm]
     select clear
-    lassign $cell cell_x1 cell_y1 cell_x2 cell_y2
     lassign $contacts contact_x1 contact_y1 contact_x2 contact_y2
-    lassign $gate_contact gate_x1 gate_y1 gate_x2 gate_y2
-
-    # Terminal taps: source and drain contact columns, gate contact row
     set source_x [expr {$contact_x1 + 80}]
     set drain_x [expr {$contact_x2 - 80}]
     set source_y [expr {$contact_y1 + 200}]
     set drain_y [expr {$source_y + 450}]
-    set gate_y [expr {($gate_y1 + $gate_y2) / 2}]
     if {$drain_y + 120 > $contact_y2} {
+        set source_y [expr {($contact_y1 + $contact_y2) / 2}]
+        set drain_y $source_y
+    }
+    lassign $gate_contact gate_x1 gate_y1 gate_x2 gate_y2
+    return [dict create cell $cell gate $gate_contact \
+        source_x $source_x drain_x $drain_x source_y $source_y drain_y $drain_y \
+        gate_y [expr {($gate_y1 + $gate_y2) / 2}] split [expr {$drain_y > $source_y}]]
+}
+
+proc draw {sizes} {
+    set width [dict get $sizes UNIT_W]
+    set length [dict get $sizes UNIT_L]
+    set m1_width [dict get $sizes M1_W]
+    set m1_length [dict get $sizes M1_L]
+
+    # Netlist
+    set units [dict merge [ladder a] [ladder b]]
+    foreach x {a b} {
+        dict set units M${x}_f [list f$x en_$x t$x]
+        dict set units M${x}_i [list f$x en_${x}n vbuf]
+    }
+    dict set units M_m1 {n2 on in}
+
+    # Unit and M1 from the kit's generator
+    set devices [dict create \
+        trip_unit [device_cell trip_unit $width $length] \
+        trip_m1 [device_cell trip_m1 $m1_width $m1_length]]
+    if {![dict get $devices trip_unit split]} {
         error "unit W of $width um leaves no room for separate source and drain taps"
+    }
+    lassign [dict get $devices trip_unit cell] cell_x1 cell_y1 cell_x2 cell_y2
+    lassign [dict get $devices trip_unit gate] gate_x1 gate_y1 gate_x2 gate_y2
+    lassign [dict get $devices trip_m1 cell] m1_x1 m1_y1 m1_x2 m1_y2
+    lassign [dict get $devices trip_m1 gate] m1_gate_x1 - m1_gate_x2
+    if {$m1_x1 < $cell_x1 || $m1_x2 > $cell_x2 || $m1_y1 < $cell_y1 || $m1_y2 > $cell_y2} {
+        error "M1 of $m1_width by $m1_length um does not fit in a unit's cell"
     }
 
     # Array size
@@ -151,8 +164,8 @@ proc draw {sizes} {
     set pitch_y [expr {$top_reach - $cell_y1 + 450}]
     set pitch_y [expr {20 * int(ceil($pitch_y / 20.0))}]
     set gate_lane_reach [expr {(($rows - 1) / 2.0 + 0.5) * $track_pitch + 150}]
-    if {$gate_lane_reach > $gate_x2 - 100} {
-        error "unit L of $length um is too short for $rows gate lanes"
+    if {$gate_lane_reach > min($gate_x2, $m1_gate_x2) - 100} {
+        error "unit or M1 L of $length um is too short for $rows gate lanes"
     }
 
     # Cells of each unit, ladder pairs first from the centre out
@@ -193,11 +206,18 @@ proc draw {sizes} {
         lassign $quartet a1 a2 b1 b2
         lappend spare $a1 $b1 $a2 $b2
     }
-    foreach name [concat Ma_i Mb_i $m1_names] {
+    foreach name {Ma_i Mb_i} {
         if {[llength $spare] == 0} { error "array of $rows by $columns is full" }
         dict set place $name [lindex $spare 0]
         set spare [lrange $spare 1 end]
     }
+
+    # M1 keeps off the top and bottom rows, where its short bars would still reach a neighbour's.
+    set inner [lsearch -exact -index 1 -not -all -inline \
+        [lsearch -exact -index 1 -not -all -inline $spare [expr {-$rows / 2.0 + 0.5}]] [expr {$rows / 2.0 - 0.5}]]
+    if {[llength $inner] == 0} { error "no spare cell for M1 off the edge rows" }
+    dict set place M_m1 [lindex $inner 0]
+    set spare [lsearch -exact -not -all -inline $spare [lindex $inner 0]]
     foreach name [dict keys $units] {
         if {![dict exists $place $name]} { error "$name has no cell" }
     }
@@ -214,27 +234,36 @@ proc draw {sizes} {
     box values 0 0 0 0
 
     # Units and their taps
+    set cell_of [dict create]
+    dict for {name uv} $place {
+        lassign $uv u v
+        dict set cell_of [list [expr {int($u + $columns / 2.0)}] [expr {int($v + $rows / 2.0)}]] $name
+    }
     set lanes_of [dict create]
     set dummies {}
     for {set c -1} {$c <= $columns} {incr c} {
         for {set r -1} {$r <= $rows} {incr r} {
             lassign [cell_origin $c $r $pitch_x $pitch_y] x0 y0
-            getcell trip_unit child 0 0 parent [um $x0] [um $y0]
+            set device trip_unit
+            if {[dict exists $cell_of [list $c $r]] && [dict get $cell_of [list $c $r]] eq "M_m1"} {
+                set device trip_m1
+            }
+            getcell $device child 0 0 parent [um $x0] [um $y0]
             if {$c < 0 || $c >= $columns || $r < 0 || $r >= $rows} {
                 lappend dummies [list $c $r]
             }
         }
-    }
-    set cell_of [dict create]
-    dict for {name uv} $place {
-        lassign $uv u v
-        dict set cell_of [list [expr {int($u + $columns / 2.0)}] [expr {int($v + $rows / 2.0)}]] $name
     }
 
     dict for {key name} $cell_of {
         lassign $key c r
         lassign [cell_origin $c $r $pitch_x $pitch_y] x0 y0
         lassign [dict get $units $name] drain gate source
+        set device [expr {$name eq "M_m1" ? "trip_m1" : "trip_unit"}]
+        foreach key {source_x drain_x source_y drain_y gate_y} {
+            set $key [dict get $devices $device $key]
+        }
+        lassign [dict get $devices $device gate] - gate_y1 - gate_y2
         set lane0 [expr {$x0 - ($lanes - 1) * $track_pitch / 2}]
         set source_lane [expr {$lane0 + $r * $track_pitch}]
         set gate_lane [expr {$lane0 + ($rows + $r) * $track_pitch}]
@@ -244,10 +273,20 @@ proc draw {sizes} {
         # Every bar spans all six lanes of its kind, so none is too short for Metal2's minimum area.
         set source_bar [list $lane0 [expr {$lane0 + ($rows - 1) * $track_pitch}]]
         set drain_bar [list [expr {$lane0 + 2 * $rows * $track_pitch}] [expr {$lane0 + (3 * $rows - 1) * $track_pitch}]]
+        set pad_low 120
+
+        # M1's taps share one row, which would meet the neighbours' full bars diagonally, so its
+        # bars run only from tap to lane (at least 600 nm, toward the cell's middle). Its short
+        # contact column also needs a longer Metal1 pad for Metal1's minimum area.
+        if {$device eq "trip_m1"} {
+            set source_bar [list $source_lane [expr {max($source_lane, $x0 + $source_x + 300)}]]
+            set drain_bar [list [expr {min($drain_lane, $x0 + $drain_x - 300)}] $drain_lane]
+            set pad_low 220
+        }
         foreach {tap_x tap_y lane bar net} [list \
                 [expr {$x0 + $source_x}] [expr {$y0 + $source_y}] $source_lane $source_bar $source \
                 [expr {$x0 + $drain_x}] [expr {$y0 + $drain_y}] $drain_lane $drain_bar $drain] {
-            rect metal1 [expr {$tap_x - 150}] [expr {$tap_y - 120}] [expr {$tap_x + 150}] [expr {$tap_y + 120}]
+            rect metal1 [expr {$tap_x - 150}] [expr {$tap_y - $pad_low}] [expr {$tap_x + 150}] [expr {$tap_y + 120}]
             rect via1 [expr {$tap_x - 100}] [expr {$tap_y - 100}] [expr {$tap_x + 100}] [expr {$tap_y + 100}]
             set low [expr {min($tap_x, [lindex $bar 0])}]
             set high [expr {max($tap_x, [lindex $bar 1])}]
@@ -392,7 +431,7 @@ proc draw {sizes} {
 
     # Summary for the build log
     set area [expr {($outer_x2 - $outer_x1) / 1000.0 * ($outer_y2 - $bank_bottom) / 1000.0}]
-    puts "trip_core: unit W=$width L=$length, M1 $m1_units units, $live live units and\
+    puts "trip_core: unit W=$width L=$length, M1 W=$m1_width L=$m1_length, $live live devices and\
         [expr {[llength $dummies] + $count}] dummies in $rows + 2 rows by $columns + 2 columns,\
         [llength $order] tracks, [format %.0f $area] um2"
     foreach net $order {
@@ -437,7 +476,7 @@ if {[catch {
     drc off
     set sizes [read_sizes [file join $here .. xschem unit_cells.py]]
     draw $sizes
-    writeall force trip_unit trip_core
+    writeall force trip_unit trip_m1 trip_core
     gds write trip_core
 } message]} {
     puts stderr "trip_core.tcl: $message"

@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {trip_core: ladders A and B, feed steering and M1, all of one unit} 0 -160 0 0 0.4 0.4 {}
+T {trip_core: ladders A and B and feed steering of one unit, and M1} 0 -160 0 0 0.4 0.4 {}
 T {Typed out by xschem/unit_cells.py. Edit the script, not this file.} 0 -200 0 0 0.2 0.2 {}
 T {Ladder A sinks alpha I_REF from in, ladder B sources beta I_REF into it. The idle feed goes} 0 -120 0 0 0.2 0.2 {}
 T {to vbuf so both feed mirrors stay saturated and vbuf sees only a (alpha + beta) I_REF step.} 0 -100 0 0 0.2 0.2 {}
-T {Ladder gates are on vgl. M1 has its gates on 'on' (vdd running, vss in power-down).} 0 -80 0 0 0.2 0.2 {}
+T {Ladder gates are on vgl. M1 has its gate on 'on' (vdd running, vss in power-down).} 0 -80 0 0 0.2 0.2 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=on}
 C {ipin.sym} -200 20 0 0 {name=p2 lab=vgl}
 C {iopin.sym} -200 40 0 0 {name=p3 lab=vss}
@@ -103,24 +103,9 @@ C {lab_pin.sym} 510 830 0 0 {name=l83 lab=db3}
 C {lab_pin.sym} 510 850 0 0 {name=l84 lab=db2}
 C {lab_pin.sym} 510 870 0 0 {name=l85 lab=db1}
 C {lab_pin.sym} 510 890 0 0 {name=l86 lab=db0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=Mm1a l=4.8u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=Mm1 l=4.8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l87 lab=n2}
 C {lab_pin.sym} 980 0 0 0 {name=l88 lab=on}
-C {lab_pin.sym} 1020 30 0 1 {name=l89 lab=m1_1}
+C {lab_pin.sym} 1020 30 0 1 {name=l89 lab=in}
 C {lab_pin.sym} 1020 0 0 1 {name=l90 lab=vss}
-T {M1: 4 units in series, g1 about 15 uS at tt} 940 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 150 0 0 {name=Mm1b l=4.8u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 120 0 1 {name=l91 lab=m1_1}
-C {lab_pin.sym} 980 150 0 0 {name=l92 lab=on}
-C {lab_pin.sym} 1020 180 0 1 {name=l93 lab=m1_2}
-C {lab_pin.sym} 1020 150 0 1 {name=l94 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=Mm1c l=4.8u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 270 0 1 {name=l95 lab=m1_2}
-C {lab_pin.sym} 980 300 0 0 {name=l96 lab=on}
-C {lab_pin.sym} 1020 330 0 1 {name=l97 lab=m1_3}
-C {lab_pin.sym} 1020 300 0 1 {name=l98 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 450 0 0 {name=Mm1d l=4.8u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 420 0 1 {name=l99 lab=m1_3}
-C {lab_pin.sym} 980 450 0 0 {name=l100 lab=on}
-C {lab_pin.sym} 1020 480 0 1 {name=l101 lab=in}
-C {lab_pin.sym} 1020 450 0 1 {name=l102 lab=vss}
+T {M1: W/L of four units in series on 1/16 of their gate area, g1 about 15 uS at tt} 940 45 0 0 0.2 0.2 {}

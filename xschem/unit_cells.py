@@ -10,15 +10,19 @@ from pathlib import Path
 HERE = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
 HEADER = "v {xschem version=3.4.8RC file_version=1.3}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
-# Core unit, the one device of both ladders, the feed switches and M1. Ladder gates sit on
+# Core unit, the one device of both ladders and the feed switches. Ladder gates sit on
 # the rail vgl, about 0.5 V above vbuf, so the thin oxide tunnels about 30 times less than at
 # vdd and the unit can be sized for matching: about 1% of conductance (1 sigma) at 5.8 um2.
-# The layout script reads these two values from here.
+# The layout script reads these values and M1's size from here.
 UNIT_W = "1.2u"
 UNIT_L = "4.8u"
 
-# M1 is this many units in series, gates on vdd, so g1 stays near 15 uS at tt.
-M1_UNITS = 4
+# M1 has its gate on vdd, where the thin oxide tunnels about 1 nA/um2 at ff_hot, and its share
+# of that current lands on N1 as trip offset. It is therefore one narrow device with the W/L of
+# four units in series (1/16), which keeps g1 near 15 uS at tt on 1.44 um2 of gate instead of
+# 23 um2. It keeps the unit's length, so it fits in a unit's cell of the array.
+M1_W = "0.3u"
+M1_L = UNIT_L
 
 
 class Sheet:
@@ -32,9 +36,9 @@ class Sheet:
         self.count += 1
         self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{self.count} lab={net}}}")
 
-    def nmos(self, name, x, y, drain, gate, source, note=None):
+    def nmos(self, name, x, y, drain, gate, source, note=None, width=UNIT_W, length=UNIT_L):
         self.lines.append(
-            f"C {{sg13g2_pr/sg13_lv_nmos.sym}} {x} {y} 0 0 {{name={name} l={UNIT_L} w={UNIT_W} "
+            f"C {{sg13g2_pr/sg13_lv_nmos.sym}} {x} {y} 0 0 {{name={name} l={length} w={width} "
             f"ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}}")
         self.label(x + 20, y - 30, drain, 1)
         self.label(x - 20, y, gate)
@@ -145,10 +149,10 @@ def mocd_symbol(path):
 
 
 def core():
-    sheet = Sheet("trip_core: ladders A and B, feed steering and M1, all of one unit")
+    sheet = Sheet("trip_core: ladders A and B and feed steering of one unit, and M1")
     sheet.text("Ladder A sinks alpha I_REF from in, ladder B sources beta I_REF into it. The idle feed goes", 0, -120)
     sheet.text("to vbuf so both feed mirrors stay saturated and vbuf sees only a (alpha + beta) I_REF step.", 0, -100)
-    sheet.text("Ladder gates are on vgl. M1 has its gates on 'on' (vdd running, vss in power-down).", 0, -80)
+    sheet.text("Ladder gates are on vgl. M1 has its gate on 'on' (vdd running, vss in power-down).", 0, -80)
     names = (["on", "vgl", "vss", "in", "n2", "vbuf", "fa", "fb", "en_a", "en_an", "en_b", "en_bn"]
              + [f"sa{b}" for b in BITS] + [f"da{b}" for b in BITS]
              + [f"sb{b}" for b in BITS] + [f"db{b}" for b in BITS])
@@ -170,10 +174,9 @@ def core():
         for pin, (x, y) in mocd_symbol(None).items():
             sheet.label(x0 + x, y0 + y, nets[pin], 0 if x < 0 else 1)
 
-    chain = ["n2"] + [f"m1_{k}" for k in range(1, M1_UNITS)] + ["in"]
-    for k in range(M1_UNITS):
-        sheet.nmos(f"Mm1{chr(ord('a') + k)}", 1000, 150 * k, chain[k], "on", chain[k + 1],
-                   f"M1: {M1_UNITS} units in series, g1 about 15 uS at tt" if k == 0 else None)
+    sheet.nmos("Mm1", 1000, 0, "n2", "on", "in",
+               "M1: W/L of four units in series on 1/16 of their gate area, g1 about 15 uS at tt",
+               width=M1_W, length=M1_L)
     sheet.write(HERE / "trip_core.sch")
     symbol(HERE / "trip_core.sym",
            left=[(n, "inout") for n in ["in", "n2", "vbuf", "fa", "fb"]]
