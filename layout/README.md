@@ -2,8 +2,9 @@
 
 `trip_core.tcl` draws trip_core in Magic from a single unit transistor, the sg13_lv NMOS that the
 kit's own generator draws at the unit size of `xschem/unit_cells.py` (UNIT_W by UNIT_L, one finger,
-gate contact on top). The script reads UNIT_W, UNIT_L and M1_UNITS from that file, so a resized
-unit or a longer M1 only needs `make layout` again. The GDS and the .mag files go to build/layout/
+gate contact on top). M1 is one narrower device of the unit's length, drawn by the same generator in
+a cell of its own. The script reads UNIT_W, UNIT_L, M1_W and M1_L from that file, so a resized unit
+or M1 only needs `make layout` again. The GDS and the .mag files go to build/layout/
 and are never committed.
 
     make layout        # build/layout/trip_core.gds, with a summary at the end of magic.log
@@ -15,8 +16,8 @@ and are never committed.
 
 ![trip_core](../doc/plots/trip_core_layout.png)
 
-The live units sit in an array of 6 rows by 14 columns (82 units and 2 spare cells at the present
-sizes). A ring of dummy units surrounds the array, and a ring of substrate ties surrounds the
+The live devices sit in an array of 6 rows by 14 columns (78 units, M1 and 5 spare cells at the
+present sizes). A ring of dummy units surrounds the array, and a ring of substrate ties surrounds the
 dummies. Below the ring is a bank of horizontal Metal2 tracks, one for each net. Every unit brings
 its source, gate and drain to its own vertical Metal3 lane, and each lane drops to the track of its
 net. A column holds 18 lanes, three for each row, so no two lanes ever share a place and no router
@@ -38,7 +39,11 @@ right. Quartets are handed out from the centre outwards in this order:
 | 8 | the four MSB elements of each ladder (leg 5, its two switches, rung 5), two series branches each, so every element straddles the centre |
 | 8 | bits 4 to 1 of each ladder: leg with sum switch, dump switch with rung |
 | 2 | bit 0 of each ladder: leg with sum switch, dump switch with termination leg |
-| rest | idle-feed switches Mia and Mib, the M1 units, then spare cells |
+| rest | idle-feed switches Mia and Mib, M1 on the first spare cell off the top and bottom rows, then spare cells |
+
+M1's contact column is too short for separate source and drain rows, so both its taps share one row
+and its Metal2 bars run only from tap to lane. Off the edge rows those bars stay clear of the
+neighbours' full-width bars.
 
 The termination switch is the one unit of a ladder without a point-symmetric partner, so the
 centroid of bit 0 with its termination sits a fifth of the switch's offset from the array centre.

@@ -63,6 +63,11 @@ at 1.0 V, against 2.78 and 2.70 uA for the old chain and 2.5 uA needed.
 | Upper and lower trip, 31/31 (nA) | +481.1, -525.3 | +489.8, -516.6 | same |
 | Worst trip error, five code pairs (trips, % of I_REF) | 13 | 2.35 | `... trips --corner ff_hot` |
 
+At tt the hyst bench now reads a width error of 0.208% and a centre of -0.137% (trips +499.7 and
+-502.4 nA), and func reads no wrong edge. A1's phase margin at ff_cold (loop bench) is 62.8° at its
+worst code (63). The drawn core passes DRC and LVS (`make layout`, then `signoff run
+signoff/trip_core.toml --only drc,lvs`).
+
 The trips bench after the change, error of each trip at ff_hot in nA:
 
 | Codes a/b | 0/0 | 31/31 | 63/63 | 47/15 | 11/52 |
