@@ -215,7 +215,8 @@ M1 to M5 are faults measured on the landed first cut.
    * - 24
      - Building M1 from the new unit on vdd would double g1.
      - minor
-     - M1 is four units in series (g1 15.2 uS at tt in a block run).
+     - M1 has the W/L of four units in series, first as four units, now as one 0.3 um by 4.8 um
+       device to cut its gate current (g1 15.6 uS at tt in a DC run).
      - centre_shift_sigma, sine20k, loop
    * - 25
      - A shared poly line would short vgl to vdd where M1 or a feed switch sits in the array.
@@ -241,7 +242,10 @@ M1 to M5 are faults measured on the landed first cut.
    * - M3
      - Both trips sat 1.5 to 2% of I_REF low at ff_hot.
      - serious
-     - The ladders' share went with the gate rail. The rest comes from M1's gate current into N1.
+     - Gate tunnelling, found by turning it off device by device in a DC deck: M1 gave about 10 nA,
+       the ladders' gates on vgl about 10 nA at 31/31, the feed switches about 2 nA. M1 is now one
+       0.3 um by 4.8 um device (the W/L of the four units, a sixteenth of their gate), so func
+       passes at ff_hot. The lower trip at 31/31 is still 17 nA low there.
      - trip_error and function at ff_hot
    * - M4
      - make demo failed in a fresh clone, since nothing installed its plotting package.

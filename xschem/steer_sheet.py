@@ -44,11 +44,12 @@ NOTES = {
                         "which partly cancels the MIM corner (small C at ff and 1.32 V).",
                         "No keeper: ihold goes on to vdd on its own current, which turns MPDET1 off.",
                         "A keeper that snapped ihold up made ngspice's step control collapse at the trip."],
-    "supply ramp detector": ["While vdd rises, CRAMP's current (0.38 pF at 0.12 V/us is 46 nA) is mirrored 20 times",
+    "supply ramp detector": ["While vdd rises, CRAMP's current (0.38 pF at 0.12 V/us is 46 nA) is mirrored 100 times",
                              "onto ihold, so the wake hold starts only once vdd has stopped rising. During a ramp",
                              "the bias overdrives ihold and the hold would end before the bias settles.",
                              "MNARM arms the mirror only while hold is high, so a supply step in normal operation",
-                             "cannot restart the hold. Shortest L: at 0.5u the mirror leaked about 100 nA at ff_hot."],
+                             "cannot restart the hold. Shortest L: at 0.5u the mirror leaked about 100 nA at ff_hot.",
+                             "At ff_cold the bias drives ihold with several uA during a ramp, so 20 times was too weak."],
 }
 
 lines = ["v {xschem version=3.4.8RC file_version=1.3}", "G {}", "K {}", "V {}", "S {}", "E {}",
