@@ -6,29 +6,31 @@ MARGIN = 0.5      # uA, the input sits this far from zero, beyond both trips of 
 SPAN = 1.1        # uA, calibration range, from MARGIN - 0.05 so that it covers every code
 RAMP = 40.0       # us per calibration ramp (25 nA/us)
 WAKE = 8.0        # us, after the wake hold
+# Each bit's weight from a code of its own; 31 and 63 check that the weights add up.
+CODES = [0, 1, 2, 4, 8, 16, 32, 31, 63]
 
 
 def schedule():
     """Times (us) of each phase: calibrate A, sweep A, turn to B, calibrate B, sweep B."""
     t = {"cal_a": WAKE}
     t["sweep_a"] = t["cal_a"] + RAMP + 4
-    t["turn"] = t["sweep_a"] + 64 * STEP
+    t["turn"] = t["sweep_a"] + len(CODES) * STEP
     t["cal_b"] = t["turn"] + 12
     t["sweep_b"] = t["cal_b"] + RAMP + 4
-    t["stop"] = t["sweep_b"] + 64 * STEP
+    t["stop"] = t["sweep_b"] + len(CODES) * STEP
     return t
 
 
 def word(name, sweep):
-    """Each bit's PWL: code 0 until the sweep, then 0..63, 2 ns edges."""
+    """Each bit's PWL: code 0 until the sweep, then the codes of CODES, 2 ns edges."""
     lines = []
     for bit in range(5, -1, -1):
         points = ["0 0"]
         level = 0
-        for code in range(1, 64):
+        for step, code in enumerate(CODES):
             new = (code >> bit) & 1
             if new != level:
-                when = sweep + code * STEP
+                when = sweep + step * STEP
                 points.append(f"{when:g}u {{{level}*dvdd}} {when + 0.002:g}u {{{new}*dvdd}}")
                 level = new
         lines.append(f"v{name}{bit} d{name}{bit} 0 pwl({' '.join(points)})\n"
@@ -51,13 +53,15 @@ def main():
     for line in a_word.splitlines():
         if line.startswith("va"):
             bit = int(line[2])
-            last = (63 >> bit) & 1
+            last = (CODES[-1] >> bit) & 1
             line = line[:-1] + f" {a_hold:g}u {{{last}*dvdd}} {a_hold + 0.002:g}u 0)"
         a_lines.append(line)
     logic = ("v(sig) v(out) v(pd) v(vdd) v(dvdd) v(phase) v(in) v(xdut.n2) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) "
              "v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)")
-    print(f"""* dnl: each ladder through its 64 codes, from the steps of its sum current with N1 held by A1
-* Typed out by benches/dnl_deck.py. The idle ladder's code is 0 and the input sits {MARGIN:g} uA from
+    print(f"""* dnl: each ladder's 64 levels from its bit weights, read as steps of its sum current with N1 held by A1
+* Typed out by benches/dnl_deck.py. Each ladder steps through codes {", ".join(str(c) for c in CODES)}:
+* one code for each bit's weight, and 31 and 63 to check that the weights add up, as they must when
+* the sum and dump lines sit near one potential. The idle ladder's code is 0 and the input sits {MARGIN:g} uA from
 * zero, beyond both of its trips, so only the active ladder's state can hold. Codes step while the
 * circuit runs, which the product never does: a step draws a switch gate's charge from vgl and can
 * turn the decision for a moment, but the circuit returns to that state within the step. The current

@@ -206,8 +206,8 @@ def supply(table, folder):
     figure("pd_na", 1e9 * np.trapezoid(current[down], t[down]) / np.ptp(t[down]))
 
 
-def ladder_levels(t, signal, difference, phase, code, calibrate, sweep):
-    """Sum current of each code, up to one offset, from N2 - N1 through M1's calibrated curve.
+def ladder_levels(t, signal, difference, phase, code, calibrate, sweep, codes):
+    """Sum current of each code in codes, up to one offset, from N2 - N1 through M1's calibrated curve.
 
     In the calibrate phase the input ramps at code 0, so the current in M1 is the input less one
     fixed ladder current. In the sweep phase the input is fixed and each code holds for a while.
@@ -231,8 +231,8 @@ def ladder_levels(t, signal, difference, phase, code, calibrate, sweep):
         curve_i = curve_i[order][unique]
     else:
         curve_v, curve_i = curve_v[order], curve_i[order]
-    levels = []
-    for value in range(2 ** trip.CODE_BITS):
+    levels = {}
+    for value in codes:
         samples = np.nonzero((phase == sweep) & (code == value))[0]
         if len(samples) < 2:
             raise trip.MeasureError(f"code {value} is not held in sweep phase {sweep}")
@@ -243,8 +243,20 @@ def ladder_levels(t, signal, difference, phase, code, calibrate, sweep):
         reading = float(np.mean(difference[settled]))
         if not curve_v[0] <= reading <= curve_v[-1]:
             raise trip.MeasureError(f"code {value}: N2 - N1 of {reading * 1e3:.2f} mV is outside the calibration")
-        levels.append(float(np.interp(reading, curve_v, curve_i)))
-    return np.array(levels)
+        levels[value] = float(np.interp(reading, curve_v, curve_i))
+    return levels
+
+
+def superposed(levels, checks=(31, 63), tolerance=0.1):
+    """All 64 levels from code 0 and the six one-bit codes; the check codes must agree within tolerance LSB."""
+    weights = [levels[1 << bit] - levels[0] for bit in range(trip.CODE_BITS)]
+    every = np.array([levels[0] + sum(weights[bit] for bit in range(trip.CODE_BITS) if code >> bit & 1)
+                      for code in range(2 ** trip.CODE_BITS)])
+    lsb = (every[-1] - every[0]) / (2 ** trip.CODE_BITS - 1)
+    worst = max(abs(every[code] - levels[code]) / lsb for code in checks)
+    if worst > tolerance:
+        raise trip.MeasureError(f"the bit weights miss a check code by {worst:.3f} LSB; the ladder does not superpose")
+    return every, worst
 
 
 def dnl(table, folder):
@@ -253,10 +265,13 @@ def dnl(table, folder):
     difference = trip.column(table, "n2") - trip.column(table, "in")
     a_code = trip.code_word([trip.column(table, f"a{b}") for b in BITS], run.dvdd)
     b_code = trip.code_word([trip.column(table, f"b{b}") for b in BITS], run.dvdd)
-    alpha = -ladder_levels(run.t, run.signal, difference, phase, a_code, 0, 1)
-    beta = ladder_levels(run.t, run.signal, difference, phase, b_code, 2, 3)
-    for name, levels in (("alpha_lsb", alpha), ("beta_lsb", beta)):
-        figure(name, trip.dnl(levels))
+    codes = [0] + [1 << bit for bit in range(trip.CODE_BITS)] + [31, 63]
+    alpha = {code: -level for code, level in ladder_levels(run.t, run.signal, difference, phase, a_code, 0, 1, codes).items()}
+    beta = ladder_levels(run.t, run.signal, difference, phase, b_code, 2, 3, codes)
+    for name, levels in (("alpha", alpha), ("beta", beta)):
+        every, worst = superposed(levels)
+        figure(f"{name}_lsb", trip.dnl(every))
+        figure(f"{name}_check_lsb", worst)
 
 
 def loop(table, folder):
