@@ -13,7 +13,6 @@ N2 - N1 went from +7 mV to -22 mV within 20 ns. That is more than the 7 mV that 
 step of bit 5 moves four units and would disturb the rail about four times as much.
 
 In the product codes change only in power-down, as the architecture requires, so this cannot happen
-there. The bench does it so that one transient covers 64 codes. Stepping the codes under a short pd
-pulse each, as trip_ctrl will, would measure the same division without the disturbance. The deck is
-unchanged so far, so the locked dnl rows read no value, and the ladder DNL of the core alone comes
-from the core bench (0.095 LSB worst at ff_hot).
+there. The dnl bench now holds the idle ladder at code 0 with the input beyond both of its trips, so
+the circuit returns to the active ladder's state after each step, and reads only nine codes a
+ladder (see the note on the dnl bench).

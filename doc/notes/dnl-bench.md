@@ -15,21 +15,24 @@ in M1 through M1's own curve, which a slow ramp of the input at code 0 measures 
 The unknown current of code 0 is a common offset that cancels in the steps. Ladder B is selected by
 the first decision after a short power-down pulse, under which code a changes.
 
-## Codes under power-down, and the bench at DC
+## Codes under power-down, at DC, and from the bit weights
 
 With the code switches driven from the gate rail vgl, a code step while the circuit ran drew the
-switch gate's charge from vgl and flipped the decision (see the note on code steps while running).
-Stepping each code under a 0.5 us power-down pulse worked, and N2 - N1 settled to a few microvolts
-about 4 us after each wake, but 110 us of that deck took 5 minutes at tt, so the whole sweep would
-have taken about 25 minutes a corner.
+switch gate's charge from vgl and turned the decision (see the note on code steps while running).
+Three ways round it were tried at tt:
 
-The bench now finds the same figures at DC. The input is held 0.25 uA inside the active ladder's
-state and the idle ladder's code is 0, so the other latch state cannot hold and every operating
-point is the one meant. A DC sweep of the input at code 0 gives M1's curve, a DC sweep of the code
-(bits from behaviour sources through 2 kohm, as a code word from the control logic would come) gives
-N2 - N1 at each code, and the post turns each reading into the sum current through the curve. A1
-holds N1 and the buffer holds the dump line, as in the circuit, so their offsets stay in the figure.
-The post refuses a sweep in which out is not in the state of its ladder. Sweeping in quarter codes
-with the changing bits ramped did not save any steps of gmin stepping, so whole codes are swept.
+| Bench | Result |
+|---|---|
+| each code under a 0.5 us power-down pulse, read 7.5 us after the wake | N2 - N1 settled to microvolts about 4 us after each wake, but 110 us of the deck took 5 minutes, so about 25 minutes a corner |
+| DC sweeps of the code with the input holding one latch state | the code receivers' keepers fold at each step, so most points needed gmin stepping and some a transient operating point; sweep A alone ran past 10 minutes |
+| all 64 codes stepped while running, the input 0.5 uA beyond the idle code's trips | the decision turned at about half the steps and came back (16 edges in 16 codes), 1,180 time steps a code, and signoff stopped the run at its 30 minute limit |
 
-Runs: `signoff sim signoff/trip.toml dnl --corner tt --samples 0` for each version.
+The bench now reads each ladder at codes 0, 1, 2, 4, 8, 16 and 32, which give the six bit weights,
+and at 31 and 63, which check them. The 64 levels are the sums of the weights. A ladder whose sum
+and dump lines sit at one potential divides linearly, so the sums must meet the two check codes;
+the post refuses a run where either misses by more than 0.1 LSB and prints the miss as
+alpha_check_lsb and beta_check_lsb. The DNL of all 64 codes with the lines held exactly is the core
+bench's (trip_core), on the extracted core.
+
+Runs: `signoff sim signoff/trip.toml dnl --corner tt --samples 0` for each version, and a 100 us copy
+of the third deck run by ngspice alone.
