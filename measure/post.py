@@ -247,8 +247,11 @@ def ladder_levels(t, signal, difference, phase, code, calibrate, sweep, codes):
     return levels
 
 
-def superposed(levels, checks=(31, 63), tolerance=0.1):
-    """All 64 levels from code 0 and the six one-bit codes; the check codes must agree within tolerance LSB."""
+def superposed(levels, checks=(31, 63), tolerance=0.5):
+    """All 64 levels from code 0 and the six one-bit codes; the check codes must agree within tolerance LSB.
+
+    The tolerance is the DNL limit: sums that miss a measured code by more cannot stand for it.
+    """
     weights = [levels[1 << bit] - levels[0] for bit in range(trip.CODE_BITS)]
     every = np.array([levels[0] + sum(weights[bit] for bit in range(trip.CODE_BITS) if code >> bit & 1)
                       for code in range(2 ** trip.CODE_BITS)])

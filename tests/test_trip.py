@@ -236,7 +236,7 @@ def test_ladder_levels_recover_a_wide_bit(wide):
 def test_superposition_refuses_a_check_code_that_misses():
     step = 0.015625
     levels = {code: step * (code + 1) for code in CODES}
-    levels[63] += 0.2 * step
+    levels[63] += 0.6 * step
     with pytest.raises(trip.MeasureError):
         bench_post.superposed(levels)
 
