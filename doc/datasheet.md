@@ -8,17 +8,26 @@ and it is built from sg13_lv devices, rppd resistors and MIM capacitors.
 
 ## How it works
 
-A1 holds the summing node N1 at V'_BIAS (0.21 to 0.34 V) by driving N2 through M1, two core units in
-series with their gates on, so N2 − N1 is the current that the ladders and the photodiode leave over,
-divided by g1 (about 14 uS at tt). A2 reads its sign. Two matched XOR gates, one wired as a buffer
-and one as an inverter, select ladder A while `out` is low and ladder B while it is high. Ladder A
-sinks αI_REF from N1 and ladder B sources βI_REF into it, so the selected ladder always pushes N2 the
-way the decision went. The feed of the idle ladder is steered into V'_BIAS, which keeps both feed
-mirrors saturated.
+A1 holds the summing node N1 at V'_BIAS (0.21 to 0.34 V) by driving N2 through M1, an NMOS with its
+gate on, so N2 − N1 is the current that the ladders and the photodiode leave over, divided by g1
+(about 15 uS at tt). A2 reads its sign. Two matched XOR gates, one wired as a buffer and one as an
+inverter, select ladder A while `out` is low and ladder B while it is high. Ladder A sinks αI_REF
+from N1 and ladder B sources βI_REF into it, so the selected ladder always pushes N2 the way the
+decision went. The feed of the idle ladder is steered into V'_BIAS, which keeps both feed mirrors
+saturated, and the feed switches make before they break.
 
-The ladders, their feed switches and M1 are all one unit (W = 0.2 um, L = 1.6 um). Each ladder
-divides its feed exactly as long as its sum and dump lines sit at one potential, which A1 and the
-V_BIAS buffer provide. The C_f zero across M1 gives A1's loop its phase margin with the 5 pF
+Every edge of `out` starts a decision hold-off of about 0.5 us, timed by a MIM charged from the bias.
+During it A2 can move neither `out` nor the ladders, so the swap has time to reach A2 through A1's
+loop. That is also the shortest pulse that `out` gives.
+
+The ladders are built of one unit, an sg13_lv NMOS of W = 1.2 um and L = 4.8 um. Leg 5, its two
+switches and rung 5 are four units each in series-parallel, which halves their spread, so each
+ladder has 37 units. Every ladder gate sits on the rail vgl, which trip_rail holds about 0.5 V above
+V'_BIAS with two units in series as a diode, and the code switches are driven from gates on vgl. The
+thin oxide tunnels far less at 0.5 V than at vdd, so the unit can be large enough to match. M1 is one
+0.3 um by 4.8 um device, with the W/L of four units in series on a sixteenth of their gate. Each
+ladder divides its feed exactly as long as its sum and dump lines sit at one potential, which A1
+and the V_BIAS buffer provide. The C_f zero across M1 gives A1's loop its phase margin with the 5 pF
 photodiode on N1.
 
 ## Pins
@@ -33,7 +42,7 @@ photodiode on N1.
 | out | out | decision, low in power-down and during the wake hold |
 
 The digital inputs may come from a supply of 1.08 to 1.32 V that is not tied to vdd. Every input is
-received by a gate on vdd, and both switches of each ladder pair are driven from vdd logic.
+received by a gate on vdd, and both switches of each ladder pair are driven from gates on vgl.
 
 ## Programming and power-down
 
@@ -45,10 +54,18 @@ received by a gate on vdd, and both switches of each ladder pair are driven from
 | 47 | 3/4 | 750 nA |
 | 63 | 1 | 1000 nA |
 
-Codes must change only while pd is high. A code change while running injects switch charge into N1
-and can latch a false edge. After pd falls, `out` stays low and ladder A stays selected for the wake
-hold (about 1.5 to 2.5 us, timed by a MIM capacitor charged from the bias), so that the biases, V'_BIAS
-and N1 settle before the first decision. The first correct decision comes within 5 us of pd falling.
+Codes must change only while pd is high. A code change while running draws a switch gate's charge
+from vgl and injects it into N1, and can latch a false edge. After pd falls, `out` stays low and
+ladder A stays selected for the wake hold (about 2 us, timed by a MIM capacitor charged from the
+bias), so that the biases, vgl, V'_BIAS and N1 settle before the first decision. The first correct
+decision comes within 5 us of pd falling.
+
+At power-up the wake hold is held off while vdd rises, so `out` stays low through a supply ramp
+with pd low as well. A ramp detector (a MIM from vdd into a diode, mirrored onto the hold timer)
+clears the timer while vdd rises faster than about 40 mV/us, and is armed only while the hold runs,
+so supply steps in normal operation do not touch it. After a fast ramp its diode node decays
+slowly, and a pd released within about 5 us of vdd settling can see a wake hold of up to 8.8 us
+(a block run of the timer alone). Hold pd high for 20 us after vdd has settled.
 
 ## Characteristics
 
