@@ -297,8 +297,10 @@ alone. The whole circuit was not part of that review.
      - The detector's 6u/0.5u mirror leaked 76 to 107 nA at ff and 85 C, which lengthened every
        ff_hot wake hold from 1.98 to 2.62 us.
      - minor
-     - Both devices at L = 0.13 um (0.15u diode, 3u mirror, ratio 20).
-     - wake at ff_hot
+     - Both devices at L = 0.13 um. The mirror is now 15u to the diode's 0.15u, because at ff_cold
+       the bias drives ihold with several uA during a ramp and a ratio of 20 let the hold end early
+       (2 early edges in startup at ff_cold, none after).
+     - wake at ff_hot; startup at every corner
    * - R3-4
      - vgl still slews when the wake hold ends, and the channel charge of the idle ladder's units
        reaches N1. A hand estimate gave 37 nA into N1 at ss_hot, against 31 nA of margin for a wake
