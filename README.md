@@ -10,20 +10,25 @@ Trigger" (sections 2 and 3).
 ```
  iref ─►[trip_bias]── sink ia ──► ladder A feed (or vbuf when idle)
    pd ─►│          ── source ib ─► ladder B feed (or vbuf when idle)
-        │          ── bias ──► buf, A1, A2, wake hold
+        │          ── bias ──► buf, A1, A2, wake hold, hold-off, trip_rail
  [trip_vbias]─ vbias ─►[trip_buf]─ vbuf ─┬─► dump lines A, B
-                                         └─► A1 (+)
+                                         ├─► A1 (+)
+                                         └─►[trip_rail]─ vgl ─► every ladder gate
  in (N1) ─┬─ sum lines A, B                                  [trip_core]: ladders, feed steering, M1
   5 pF pd ├─► A1 (−) ──── A1 ─── n2 ─┬─► A2 (−)
           ├─ M1 (N1–N2, gate vdd) ───┤
           ├─ C_f (N1–N2, MIM) ───────┘
-          ├─ park switch to vss (hold)
-          └─► A2 (+)    A2 ─ cmp ─►[trip_steer]─► en_a, en_b, out
+          ├─ park switch to vss (pd)
+          └─► A2 (+)    A2 ─ cmp ─►[trip_steer]─► en_a, en_b, code switches (on vgl), out
 ```
 
 While `out` is low, ladder A sinks αI_REF from N1, so `out` rises when the photocurrent exceeds
 +αI_REF. Ladder B then sources βI_REF into N1, and `out` falls only when the current drops below
 −βI_REF. A1 holds N1 at V'_BIAS through M1, and A2 reads the sign of the current in M1 from N2 − N1.
+Each edge of `out` holds the decision for about 0.5 us while the ladder swap reaches A2. The ladder
+gates sit on a rail about 0.5 V above V'_BIAS, so the thin oxide tunnels little and the 5.8 um² units
+can match. The core (both ladders, their feed switches and M1) is drawn common-centroid in Magic and
+simulated from its extraction in every whole-circuit bench.
 
 ## Results
 
@@ -75,24 +80,31 @@ is received by a gate on vdd.
 
 ## Commands
 
+    python3 -m pip install -r requirements.txt   # numpy, pytest and matplotlib
     make demo     # the whole circuit at typical: hysteresis loop at α = β = 1/2, trips printed, PNG in build/demo
-    make check    # netlists from source, pytest, signoff run on each configuration, then signoff/pending
+    make check    # netlists and layout from source, pytest, kit-rule script, signoff run on each configuration, then signoff/pending
+
+Outside CI, `make crossings` runs each block's shortest bench at the crossings of the ranges and
+writes doc/crossings.md, and `make layout` draws the core into build/layout.
 
 `make check` is the test command, and `.ci/run` installs what it uses and calls it. On 8 cores the
 whole `make check` took 389 s in that run, against a target of 30 minutes.
 
 The project needs `signoff`, the sign-off command installed on the machine, as well as ngspice 45,
-xschem and the IHP SG13G2 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is
+xschem, Magic, netgen, KLayout with its Python module (`PYTHON_EXE`) and the IHP SG13G2 kit under
+`PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | leaf schematics and symbols (`trip_mocd` and `trip_core` are typed out by `unit_cells.py`) |
-| `spice/trip_top.spice` | the top level above the leaves, with estimated wire loads |
+| `xschem/` | leaf schematics and symbols (`trip_mocd` and `trip_core` are typed out by `unit_cells.py`, `trip_steer` by `steer_sheet.py`) |
+| `spice/trip_top.spice` | the top level above the leaves, with estimated wire loads between blocks |
+| `layout/` | the Magic Tcl script that draws the core, the kit-rule script (LU.b and wide-metal spacing) and the layout picture |
+| `crossings/` | configurations for `make crossings` |
 | `benches/` | ngspice decks, one per bench, and their shared fixtures |
 | `measure/` | Python measurement code that the benches call, and the datasheet plots |
-| `tests/` | pytest for the measurement code, with inputs in `tests/cases/` |
-| `signoff/` | the configuration, the locked limits (a copy, never edited) and the pending list |
+| `tests/` | pytest for the measurement code and the kit-rule script, with inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | the configurations (`trip`, kind models; `trip_core`, kind analog), the locked limits (a copy, never edited) and the pending list |
 | `doc/` | datasheet, design review and design notes |
