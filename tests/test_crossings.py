@@ -1,26 +1,10 @@
-import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(ROOT))
-from measure import trip  # noqa: E402
-
-
-def post(bench, case, tmp_path):
-    shutil.copy(CASES / case, tmp_path / f"{bench}.dat")
-    result = subprocess.run([sys.executable, str(ROOT / "measure" / "post.py"), bench, str(tmp_path)],
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result, figures
+from test_trip import CASES, ROOT, post, trip
 
 
 # trip errors of slow crossings
