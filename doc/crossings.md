@@ -86,9 +86,9 @@ Runs: `signoff sim crossings/trip_crossings.toml hyst --corner ss_cold_hv --samp
 
 | Crossing | Row | Limit | Worst | Unit | Status |
 |---|---|---|---|---|---|
-| ss_cold_hv | Worst \ | DNL\ | of either ladder over its 64 codes, the drawn core alone, fed 1 uA with its sum and dump lines held at one potential | at most 0.5 | 0.0021636 |
-| ff_hot_lv | Worst \ | DNL\ | of either ladder over its 64 codes, the drawn core alone, fed 1 uA with its sum and dump lines held at one potential | at most 0.5 | 0.1037 |
-| ss_bcs | Worst \ | DNL\ | of either ladder over its 64 codes, the drawn core alone, fed 1 uA with its sum and dump lines held at one potential | at most 0.5 | 0.0059648 |
-| ff_wcs | Worst \ | DNL\ | of either ladder over its 64 codes, the drawn core alone, fed 1 uA with its sum and dump lines held at one potential | at most 0.5 | 0.034782 |
+| ss_cold_hv | Worst \|DNL\| of either ladder over its 64 codes, the drawn core alone, fed 1 uA with its sum and dump lines held at one potential | at most 0.5 | 0.0021636 | LSB | met |
+| ff_hot_lv | Worst \|DNL\| of either ladder over its 64 codes, the drawn core alone, fed 1 uA with its sum and dump lines held at one potential | at most 0.5 | 0.1037 | LSB | met |
+| ss_bcs | Worst \|DNL\| of either ladder over its 64 codes, the drawn core alone, fed 1 uA with its sum and dump lines held at one potential | at most 0.5 | 0.0059648 | LSB | met |
+| ff_wcs | Worst \|DNL\| of either ladder over its 64 codes, the drawn core alone, fed 1 uA with its sum and dump lines held at one potential | at most 0.5 | 0.034782 | LSB | met |
 
 Runs: `signoff sim crossings/trip_core_crossings.toml core --corner ss_cold_hv --samples 0`; `signoff sim crossings/trip_core_crossings.toml core --corner ff_hot_lv --samples 0`; `signoff sim crossings/trip_core_crossings.toml core --corner ss_bcs --samples 0`; `signoff sim crossings/trip_core_crossings.toml core --corner ff_wcs --samples 0`
