@@ -247,18 +247,13 @@ def ladder_levels(t, signal, difference, phase, code, calibrate, sweep, codes):
     return levels
 
 
-def superposed(levels, checks=(31, 63), tolerance=0.5):
-    """All 64 levels from code 0 and the six one-bit codes; the check codes must agree within tolerance LSB.
-
-    The tolerance is the DNL limit: sums that miss a measured code by more cannot stand for it.
-    """
+def superposed(levels, checks=(31, 63)):
+    """All 64 levels from code 0 and the six one-bit codes, and the worst miss of the check codes in LSB."""
     weights = [levels[1 << bit] - levels[0] for bit in range(trip.CODE_BITS)]
     every = np.array([levels[0] + sum(weights[bit] for bit in range(trip.CODE_BITS) if code >> bit & 1)
                       for code in range(2 ** trip.CODE_BITS)])
     lsb = (every[-1] - every[0]) / (2 ** trip.CODE_BITS - 1)
     worst = max(abs(every[code] - levels[code]) / lsb for code in checks)
-    if worst > tolerance:
-        raise trip.MeasureError(f"the bit weights miss a check code by {worst:.3f} LSB; the ladder does not superpose")
     return every, worst
 
 

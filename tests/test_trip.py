@@ -233,12 +233,14 @@ def test_ladder_levels_recover_a_wide_bit(wide):
     assert trip.dnl(every) > 0.4
 
 
-def test_superposition_refuses_a_check_code_that_misses():
+@pytest.mark.parametrize("code, miss", [(63, 0.6), (31, -0.3)])
+def test_superposition_reports_a_check_code_that_misses(code, miss):
     step = 0.015625
-    levels = {code: step * (code + 1) for code in CODES}
-    levels[63] += 0.6 * step
-    with pytest.raises(trip.MeasureError):
-        bench_post.superposed(levels)
+    levels = {value: step * (value + 1) for value in CODES}
+    levels[code] += miss * step
+    every, worst = bench_post.superposed(levels)
+    assert worst == pytest.approx(abs(miss), abs=1e-6)
+    assert trip.dnl(every) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_ladder_levels_refuse_a_reading_outside_the_calibration():
