@@ -28,11 +28,12 @@ xload dvdd 0 out logic_load
 * The run stops once out has swung through three times that, as an oscillating circuit would,
 * and the edges that never came are then counted as missing. The swing is that of a 1 ns low-pass
 * copy of out, from its resistor current, because ddt(v(out)) read tens of volts of noise from the
-* picosecond steps of a decision at ss_cold.
+* picosecond steps of a decision at ss_cold. The absolute value is rounded over 1 uV so that the
+* operating point converges.
 eswing outcopy 0 out 0 1
 rswingf outcopy outfilter 1k
 cswingf outfilter 0 1p
-bswing 0 swing i = abs(v(outcopy) - v(outfilter)) / 1n
+bswing 0 swing i = (sqrt((v(outcopy) - v(outfilter))**2 + 1e-12) - 1e-6) / 1n
 cswing swing 0 1
 rswing swing 0 1e12
 
