@@ -11,10 +11,12 @@ vdigital dvdd 0 {dvdd}
 * I_REF and photodiode (sig in uA)
 xiref vddb 0 irefb iref_source
 viref irefb iref 0
-* Input held 0.25 uA below zero, so out is firmly low at every code. With no input at code 0 the
-* latch sits 15.6 nA from its upper trip, A2's output stage hangs off the rail, and the operating
-* point converged only through ngspice's transient fallback.
-vsig sig 0 -0.25
+* Input held at least 0.25 uA below the lower trip and 0.5 uA below zero, so out low is the only
+* state that can hold at every code. With no input at code 0 the latch sits 15.6 nA from its upper
+* trip, A2's output stage hangs off the rail, and the operating point converged only through
+* ngspice's transient fallback. At ss_cold it did so too at code 63 with -0.25 uA, inside the
+* hysteresis, and at code 0 with -0.27 uA.
+vsig sig 0 {-max(0.5, 0.25 + (code + 1) / 64)}
 xpd in 0 sig photodiode
 vpd pdd 0 0
 rpd pdd pd 2k
