@@ -2,7 +2,9 @@
 """Results table by corner from a signoff run: python3 measure/results.py [values.csv]."""
 import csv
 import sys
+import tomllib
 from collections import defaultdict
+from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold"]
 
@@ -33,6 +35,15 @@ ROWS = [
 ]
 
 
+def netlist_words(label):
+    """signoff calls a mixed run schematic; say which cells come from a layout."""
+    config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "trip.toml").read_text())
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    if label == "schematic" and drawn:
+        return f"{', '.join(drawn)} extracted, other blocks schematic"
+    return label
+
+
 def main(argv):
     path = argv[1] if len(argv) > 1 else "build/signoff/trip/spec/values.csv"
     found = defaultdict(list)
@@ -52,7 +63,7 @@ def main(argv):
         for corner in CORNERS:
             values = found.get((row, corner))
             cells.append(f"{worst(values):.3g}" if values else "")
-        print(f"| {name} | " + " | ".join(cells) + f" | {limit} | {', '.join(sorted(netlists[row]))} |")
+        print(f"| {name} | " + " | ".join(cells) + f" | {limit} | {', '.join(netlist_words(label) for label in sorted(netlists[row]))} |")
 
 
 if __name__ == "__main__":
