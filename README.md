@@ -32,37 +32,28 @@ simulated from its extraction in every whole-circuit bench.
 
 ## Results
 
-Worst value at each corner, from the schematic (leaf netlists with estimated wire loads at the top
-level). Nothing is drawn or extracted yet. The figures come from `signoff run signoff/trip.toml`, run
-by `.ci/run` (`make check`) in a fresh clone of commit 94fb907, and the table was made from that run's
-values with `python3 measure/results.py`. Corners: tt (1.20 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot
-(1.08 V, 85 C), ff_hot (1.32 V, 85 C).
+Worst value at each corner. The core (both ladders, their feed switches and M1) is simulated from its
+extracted layout (capacitance only) in every whole-circuit bench, and the other blocks from their
+schematics with estimated wire loads between blocks. The figures come from `signoff run
+signoff/trip.toml`, run by `.ci/run` (`make check`) in a fresh clone of commit @COMMIT@, and the
+table was made from that run's values with `python3 measure/results.py`. Corners: tt (1.20 V, 27 C),
+ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C), ff_cold (1.32 V, -40 C).
 
-| Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
-|---|---|---|---|---|---|
-| Wrong edges, whole circuit | 0 | 0 | 0 | 1 | 0 |
-| Hysteresis width error (% of I_REF) | 0.161 | 0.139 | 0.168 | -100 | ±3 |
-| Centre shift, sigma of 30 samples (% of I_REF) | 1.38 |  |  |  | 4 |
-| Ladder A worst DNL (LSB) | 0.0677 | 0.169 | 0.0636 | 0.173 | 0.5 |
-| Ladder B worst DNL (LSB) | 0.115 | 0.291 | 0.255 | 0.251 | 0.5 |
-| Upper trip move at 20 kHz (% of αI_REF) | 5.3 | 5.41 | 7.52 | 5.35 | 10 |
-| Lower trip move at 20 kHz (% of βI_REF) | 5.62 | 5.63 | 7.65 | 5.7 | 10 |
-| Wake to a correct decision (us) | 2.14 | 2.34 | 2.83 | 1.99 | 5 |
-| Wake at 0.9 of a trip (us) | 1.31 | 1.34 | 2.44 | 1.32 | 5 (own row) |
-| Active supply current (uA) | 45.3 |  |  |  | 80 at tt |
-| Power-down current (nA) |  |  |  | 35.5 | 100 at ff_hot |
-| A1 loop phase margin, worst code (deg) | 72.4 | 81.4 | 77.5 | 65.4 | ≥ 50 |
-| Buffer phase margin, worst code (deg) | 87 | 96.1 | 89.8 | 78 | ≥ 50 |
-| Ladder A feed sink V_DS (mV) | 144 | 103 | 92.8 | 183 | ≥ 100 (own row) |
+@TABLE@
+
+The drawn core on its own (`signoff run signoff/trip_core.toml`, same run) is clean in DRC and LVS,
+covers @AREA@ um², and its worst DNL over the 64 codes of either ladder, with the sum and dump lines
+held at one potential, is @COREDNL@. Over 30 mismatch samples at tt the worst DNL has a median of
+@MEDIAN@ LSB, a maximum of @MAX@ LSB and @SIGMA3@ LSB at 3 sigma (limit 0.5).
 
 ![Hysteresis loop at tt](doc/plots/hysteresis_tt.png)
 
-The loop above is the hyst bench at tt from the same run (`python3 measure/plot.py hysteresis`), with
-trips at +0.4993 and −0.5023 uA. The last line of that run is SIGNOFF OPEN: everything that failed is on the pending list. Two rows are
-missed on transistors at ff_hot. The output gives a 13 ns runt pulse at each trip on hyst's 1 nA/us
-ramp, so the width reads -100%, and it chatters at one trip in func, which counts a wrong edge. Our own
-headroom row is missed too: ladder A's feed sink keeps only 93 mV of V_DS at ss_hot. The Verilog-A model, the control logic and the drawn core are not built, so their rows are
-open too. `signoff/pending` has every open item with its figure and reason, and `make check` prints it.
+The loop above is the hyst bench at tt from the same run (`python3 measure/plot.py hysteresis`).
+The last line of the run of signoff/trip.toml is SIGNOFF OPEN: everything that failed is on the
+pending list. At ff_hot the lower trip sits up to 24 nA low, from the gate current of the ladder
+units on vgl and of the feed switches, which misses our own trip-error, start-up and small-code wake
+rows there. The Verilog-A model and the control logic are not built, so their rows are open too.
+`signoff/pending` has every open item with its figure and reason, and `make check` prints it.
 
 ## Ports
 

@@ -69,49 +69,45 @@ slowly, and a pd released within about 5 us of vdd settling can see a wake hold 
 
 ## Characteristics
 
-Worst value at each corner, from the schematic, from `signoff run signoff/trip.toml` as run by
-`.ci/run` in a fresh clone of commit 94fb907 (table by `python3 measure/results.py`).
+Worst value at each corner from `signoff run signoff/trip.toml` as run by `.ci/run` in a fresh clone
+of commit @COMMIT@ (table by `python3 measure/results.py`). The core is simulated from its extracted
+layout and the other blocks from their schematics, as the last column says.
 
-| Figure | tt | ss_cold | ss_hot | ff_hot | Limit |
-|---|---|---|---|---|---|
-| Wrong edges, whole circuit | 0 | 0 | 0 | 1 | 0 |
-| Hysteresis width error (% of I_REF) | 0.161 | 0.139 | 0.168 | -100 | ±3 |
-| Centre shift, sigma of 30 samples (% of I_REF) | 1.38 |  |  |  | 4 |
-| Ladder A worst DNL (LSB) | 0.0677 | 0.169 | 0.0636 | 0.173 | 0.5 |
-| Ladder B worst DNL (LSB) | 0.115 | 0.291 | 0.255 | 0.251 | 0.5 |
-| Upper trip move at 20 kHz (% of αI_REF) | 5.3 | 5.41 | 7.52 | 5.35 | 10 |
-| Lower trip move at 20 kHz (% of βI_REF) | 5.62 | 5.63 | 7.65 | 5.7 | 10 |
-| Wake to a correct decision (us) | 2.14 | 2.34 | 2.83 | 1.99 | 5 |
-| Wake at 0.9 of a trip (us) | 1.31 | 1.34 | 2.44 | 1.32 | 5 (own row) |
-| Active supply current (uA) | 45.3 |  |  |  | 80 at tt |
-| Power-down current (nA) |  |  |  | 35.5 | 100 at ff_hot |
-| A1 loop phase margin, worst code (deg) | 72.4 | 81.4 | 77.5 | 65.4 | ≥ 50 |
-| Buffer phase margin, worst code (deg) | 87 | 96.1 | 89.8 | 78 | ≥ 50 |
-| Ladder A feed sink V_DS (mV) | 144 | 103 | 92.8 | 183 | ≥ 100 (own row) |
+@TABLE@
 
-The centre shift is the sigma of 30 fixed-seed mismatch samples at tt. The ff_hot entries for wrong
-edges and width are the runt pulse described below. Other figures from the same run: I_REF source
-resistance of the bench 1.1 to 2.4 Gohm, N2's minimum under the 20 kHz sine 53 mV at ss_hot, and the
-unity-gain crossings of A1's loop 6 to 9 MHz and of the buffer's 0.96 to 1.4 MHz.
+The centre shift is the sigma of 30 fixed-seed mismatch samples at tt. The dnl figures are the DNL
+of each ladder's 64 levels summed from its six bit weights. The sums miss the measured code 63 by
+up to @CHECK@ LSB (alpha_check_lsb and beta_check_lsb in the same run), which the note on the dnl
+bench discusses. Other figures from the same run: the shortest pulse of out in the func bench
+(@PULSE@), the decision hold-off (@HOLDOFF@) and the DNL of the drawn core alone (@COREDNL@, and
+@SIGMA3@ LSB at 3 sigma over 30 mismatch samples at tt, from `signoff run signoff/trip_core.toml`).
 
 ![Hysteresis loop at tt, alpha = beta = 1/2](plots/hysteresis_tt.png)
 
+## Area
+
+The drawn core covers @AREA@ um² (122.5 um by 54.3 um), from signoff's trip_core.area_um2. More than
+half of it is the bank of Metal2 tracks below the array, one track per net. The other blocks are not
+drawn yet, and the control logic is not built, so the area of the whole IP is not given here.
+
+![Drawn core: 6 by 14 array of units in a ring of dummies, with its track bank below](plots/trip_core_layout.png)
+
+The picture is made by `make layout-plot` from the GDS that `make layout` draws.
+
 ## Limitations and open items
 
-- At ff_hot the output gives a 13 ns runt pulse at a slow trip (1 nA/us) and chatters at one trip of
-  the 5 kHz triangle, because A2 flips back once before the ladder swap reaches N2 through A1. This is
-  not fixed. tt, ss_cold and ss_hot switch cleanly.
-- Ladder A's feed sink keeps 93 mV of V_DS at ss_hot against the 100 mV planned. A replica of the
-  ladder's drop in trip_bias keeps the feed matched there all the same.
-- Every figure is from the schematic with estimated wire loads. The core is not drawn yet, so nothing
-  is extracted, and the Verilog-A model and the control logic (trip_ctrl) are not built.
-- The ladder unit is small to keep gate leakage out of the ladder at the fast corner (see the design
-  note on ladder gate leakage). Its matching is about 2.5% per unit, which we estimate gives random
-  DNL near 0.4 LSB (1 sigma) at the step to code 32. The DNL figures below have no mismatch.
-- M1 reaches only about 2.3 uA at ss_hot, so at code 63 with a 1.5 I_REF peak A1 runs out of range
-  near the peak. The sine bench prints N2's minimum (n2_min).
+- At ff_hot the lower trip sits up to 24 nA low (the upper up to 12 nA), from the thin-oxide gate
+  current of the ladder units on vgl (about 10 nA at 31/31) and of the feed switches. Our own rows on
+  the trip error (1 LSB), on the first trips after a supply ramp and on a wake at alpha = 1/64 with
+  half the trip as input are missed there. M1, which gave another 10 nA, is now one small device.
+- The dnl bench's bit-weight sums miss the measured code 63, by up to 1.1 LSB at ss_hot. A1's finite
+  gain at the bench's displaced N2 fits the pattern but has not been separated from settling.
+- After a fast supply ramp, a pd released within about 5 us of vdd settling can see a wake hold of up
+  to 8.8 us. Hold pd high for 20 us after power-up.
+- A supply step of more than about 40 mV in under 1 us during the wake hold restarts it.
 - A1's phase margin comes from a resistor in series with its Miller capacitor, not from the second
   pole at three times the GBW that the plan asked for.
 - The two regulating amplifiers in trip_bias take their tail current from a long PMOS whose gate is
   on pd, not from I_REF. Their current sets only their speed, but the block is not biased from I_REF
   alone as the plan intended.
+- The Verilog-A model and the control logic (trip_ctrl) are not built.

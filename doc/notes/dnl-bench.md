@@ -29,21 +29,23 @@ Three ways round it were tried at tt:
 
 The bench now reads each ladder at codes 0, 1, 2, 4, 8, 16 and 32, which give the six bit weights,
 and at 31 and 63, which check them. The 64 levels are the sums of the weights. A ladder whose sum
-and dump lines sit at one potential divides linearly, so the sums must meet the two check codes;
-the post prints the worse miss of each ladder as alpha_check_lsb and beta_check_lsb. At tt the sums
-fell short of the measured code 63 by 0.30 LSB (ladder A) and 0.38 LSB (ladder B), and of code 31 by
-0.13 and 0.22 LSB, while the six weights were within 0.06 LSB of binary. In the first CI run the miss
-reached 0.59 LSB at ss_cold, 0.99 at ff_hot and 1.10 at ss_hot. A first version of the post refused a
-run whose miss passed the DNL limit, which left the locked rows with no value at those corners. The
-miss is printed beside the figure instead, and the open item dnl_superposition keeps it in view.
-A copy of the deck with 6 us code steps gave the same figures at ss_cold (beta 0.568 LSB, miss 1.28
-LSB against 0.565 and 1.28), so the readings are settled and the miss is systematic. In the CI run
-the weights' DNL passed 0.5 LSB at ff_hot (ladder A, 0.566) and ss_cold (ladder B, 0.565), while the
-drawn core alone stays under 0.1 LSB at every corner. The bench still has to be made to read the
-ladders at N2 = N1, for example from the trips of each bit's code. The measured totals run high as the sum current grows. One cause that fits
-is A1's finite gain: N2 sits up to about 100 mV from N1 at code 63 in this bench, which it never does
-at a trip, so the sum-to-dump difference moves with the code (the third review's case R3-5).  The DNL of all 64 codes with the lines held exactly is the core
-bench's (trip_core), on the extracted core.
+and dump lines sit at one potential divides linearly, so the sums should meet the two check codes,
+and the post prints the worse miss of each ladder as alpha_check_lsb and beta_check_lsb. The DNL of
+all 64 codes with the lines held exactly is the core bench's (trip_core), on the extracted core.
+
+At tt the sums fell short of the measured code 63 by 0.30 LSB (ladder A) and 0.38 LSB (ladder B),
+and of code 31 by 0.13 and 0.22 LSB, while the six weights were within 0.06 LSB of binary. In the
+first CI run the miss reached 0.59 LSB at ss_cold, 0.99 at ff_hot and 1.10 at ss_hot. A first
+version of the post refused a run whose miss passed the DNL limit, which left the locked rows with
+no value at those corners, so the miss is now printed beside the figure and the open item
+dnl_superposition keeps it in view. A copy of the deck with 6 us code steps gave the same figures at
+ss_cold (beta 0.568 LSB, miss 1.28 LSB, against 0.565 and 1.28), so the readings are settled and the
+miss is systematic. The measured totals run high as the sum current grows. One cause that fits is
+A1's finite gain: N2 sits up to about 150 mV from N1 at code 63 in this bench, which it never does
+at a trip, so the sum-to-dump difference moves with the code (the third review's case R3-5). In the
+second CI run the weights' DNL passed 0.5 LSB at ff_hot (ladder A, 0.566) and ss_cold (ladder B,
+0.565), while the drawn core alone stays under 0.1 LSB at every corner. The bench still has to be
+made to read the ladders at N2 = N1, for example from the trips of each bit's code.
 
 Runs: `signoff sim signoff/trip.toml dnl --corner tt --samples 0` for each version, and a 100 us copy
 of the third deck run by ngspice alone.
