@@ -314,7 +314,9 @@ alone. The whole circuit was not part of that review.
        A1's output displaced from its level at a trip (up to 120 mV at code 63), so A1's finite gain
        can enter the figure.
      - minor
-     - Not mended. The bench steps codes in a transient with the input 0.5 uA beyond the idle code's
-       trips, so the displacement stays. Its effect depends on A1's gain at that output level,
-       which no run has measured.
-     - none yet
+     - The case held. The bench reads bit weights with the input 0.5 uA beyond the idle code's trips,
+       and the sums of the weights miss the measured code 63 by 0.3 to 1.3 LSB, the same with 6 us
+       steps as with 3 us. The weights' DNL passed 0.5 LSB at ff_hot and ss_cold. Not mended: the
+       bench must read the ladders at N2 = N1.
+     - dnl (alpha_check_lsb, beta_check_lsb); the pending rows dnl_alpha, dnl_beta and
+       dnl_superposition
