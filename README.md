@@ -35,16 +35,40 @@ simulated from its extraction in every whole-circuit bench.
 Worst value at each corner. The core (both ladders, their feed switches and M1) is simulated from its
 extracted layout (capacitance only) in every whole-circuit bench, and the other blocks from their
 schematics with estimated wire loads between blocks. The figures come from `signoff run
-signoff/trip.toml`, run by `.ci/run` (`make check`) in a fresh clone of commit @COMMIT@, and the
+signoff/trip.toml`, run by `.ci/run` (`make check`) in a fresh clone of commit bf735c6, and the
 table was made from that run's values with `python3 measure/results.py`. Corners: tt (1.20 V, 27 C),
 ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C), ff_cold (1.32 V, -40 C).
 
-@TABLE@
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | Limit | Netlist |
+|---|---|---|---|---|---|---|---|
+| Wrong edges, whole circuit | 0 | 0 | 0 | 0 | 0 | 0 | trip_core extracted, other blocks schematic |
+| Hysteresis width error (% of I_REF) | 0.208 | 0.141 | 0.174 | 0.634 | 0.433 | ±3 | trip_core extracted, other blocks schematic |
+| Centre shift, sigma of 30 samples (% of I_REF) | 1.78 |  |  |  |  | 4 | trip_core extracted, other blocks schematic |
+| Ladder A worst DNL (LSB) | 0.117 | 0.36 | 0.0488 | 0.566 | 0.129 | 0.5 | trip_core extracted, other blocks schematic |
+| Ladder B worst DNL (LSB) | 0.0777 | 0.565 | 0.217 | 0.361 | 0.0227 | 0.5 | trip_core extracted, other blocks schematic |
+| Upper trip move at 20 kHz (% of αI_REF) | 5.24 | 5.21 | 7.45 | 5.35 | 3.81 | 10 | trip_core extracted, other blocks schematic |
+| Lower trip move at 20 kHz (% of βI_REF) | 5.71 | 5.69 | 7.89 | 5.82 | 4.19 | 10 | trip_core extracted, other blocks schematic |
+| Wake to a correct decision (us) | 2.27 | 2.69 | 2.6 | 1.96 | 1.87 | 5 | trip_core extracted, other blocks schematic |
+| Wake at 0.9 of a trip (us) | 2.79 | 2.22 | 3.1 | 2.61 | 2.21 | 5 (own row) | trip_core extracted, other blocks schematic |
+| Active supply current (uA) | 47.3 |  |  |  |  | 80 at tt | trip_core extracted, other blocks schematic |
+| Power-down current (nA) |  |  |  | 47.5 |  | 100 at ff_hot | trip_core extracted, other blocks schematic |
+| A1 loop phase margin, worst code (deg) | 70.9 | 77 | 78.8 | 65.8 | 62.5 | ≥ 50 | trip_core extracted, other blocks schematic |
+| Buffer phase margin, worst code (deg) | 84.1 | 93.4 | 86.3 | 74.7 | 83.7 | ≥ 50 | trip_core extracted, other blocks schematic |
+| Ladder A feed sink V_DS (mV) | 221 | 165 | 167 | 278 | 278 | ≥ 100 (own row) | trip_core extracted, other blocks schematic |
+| trip_bias reference loop phase margin (deg) | 65.2 | 68.4 | 68.1 | 79.3 | 60.1 | ≥ 50 (own row) | trip_core extracted, other blocks schematic |
+| trip_bias copy loop phase margin (deg) | 67.5 | 70.2 | 72.7 | 64 | 63.6 | ≥ 50 (own row) | trip_core extracted, other blocks schematic |
+| Worst trip error, five code pairs (% of I_REF) | 0.566 | 1.25 | 0.395 | 2.35 | 1.1 | 1.56 (own row) | trip_core extracted, other blocks schematic |
+| Shortest decision hold-off (us) | 0.52 | 0.529 | 0.541 | 0.5 | 0.486 | ≥ 0.25 (own row) | trip_core extracted, other blocks schematic |
+| Longest decision hold-off (us) | 0.523 | 0.533 | 0.546 | 0.5 | 0.489 | 0.6 (own row) | trip_core extracted, other blocks schematic |
+| Extra edges, noisy slow crossings | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
+| Edges before the input, after a supply ramp | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
+| First trips after a supply ramp, error (LSB) | 0.248 | 0.484 | 0.252 | 1.33 | 0.524 | 1 (own row) | trip_core extracted, other blocks schematic |
 
-The drawn core on its own (`signoff run signoff/trip_core.toml`, same run) is clean in DRC and LVS,
-covers @AREA@ um², and its worst DNL over the 64 codes of either ladder, with the sum and dump lines
-held at one potential, is @COREDNL@. Over 30 mismatch samples at tt the worst DNL has a median of
-@MEDIAN@ LSB, a maximum of @MAX@ LSB and @SIGMA3@ LSB at 3 sigma (limit 0.5).
+The drawn core on its own (`signoff run signoff/trip_core.toml`, in the CI run of commit 0f45f59, whose core
+is the same) is clean in DRC and LVS,
+covers 6652 um², and its worst DNL over the 64 codes of either ladder, with the sum and dump lines
+held at one potential, is 0.095 LSB. Over 30 mismatch samples at tt the worst DNL has a median of
+0.124 LSB, a maximum of 0.288 LSB and 0.354 LSB at 3 sigma (limit 0.5).
 
 ![Hysteresis loop at tt](doc/plots/hysteresis_tt.png)
 

@@ -70,23 +70,48 @@ slowly, and a pd released within about 5 us of vdd settling can see a wake hold 
 ## Characteristics
 
 Worst value at each corner from `signoff run signoff/trip.toml` as run by `.ci/run` in a fresh clone
-of commit @COMMIT@ (table by `python3 measure/results.py`). The core is simulated from its extracted
+of commit bf735c6 (table by `python3 measure/results.py`). The core is simulated from its extracted
 layout and the other blocks from their schematics, as the last column says.
 
-@TABLE@
+| Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | Limit | Netlist |
+|---|---|---|---|---|---|---|---|
+| Wrong edges, whole circuit | 0 | 0 | 0 | 0 | 0 | 0 | trip_core extracted, other blocks schematic |
+| Hysteresis width error (% of I_REF) | 0.208 | 0.141 | 0.174 | 0.634 | 0.433 | ±3 | trip_core extracted, other blocks schematic |
+| Centre shift, sigma of 30 samples (% of I_REF) | 1.78 |  |  |  |  | 4 | trip_core extracted, other blocks schematic |
+| Ladder A worst DNL (LSB) | 0.117 | 0.36 | 0.0488 | 0.566 | 0.129 | 0.5 | trip_core extracted, other blocks schematic |
+| Ladder B worst DNL (LSB) | 0.0777 | 0.565 | 0.217 | 0.361 | 0.0227 | 0.5 | trip_core extracted, other blocks schematic |
+| Upper trip move at 20 kHz (% of αI_REF) | 5.24 | 5.21 | 7.45 | 5.35 | 3.81 | 10 | trip_core extracted, other blocks schematic |
+| Lower trip move at 20 kHz (% of βI_REF) | 5.71 | 5.69 | 7.89 | 5.82 | 4.19 | 10 | trip_core extracted, other blocks schematic |
+| Wake to a correct decision (us) | 2.27 | 2.69 | 2.6 | 1.96 | 1.87 | 5 | trip_core extracted, other blocks schematic |
+| Wake at 0.9 of a trip (us) | 2.79 | 2.22 | 3.1 | 2.61 | 2.21 | 5 (own row) | trip_core extracted, other blocks schematic |
+| Active supply current (uA) | 47.3 |  |  |  |  | 80 at tt | trip_core extracted, other blocks schematic |
+| Power-down current (nA) |  |  |  | 47.5 |  | 100 at ff_hot | trip_core extracted, other blocks schematic |
+| A1 loop phase margin, worst code (deg) | 70.9 | 77 | 78.8 | 65.8 | 62.5 | ≥ 50 | trip_core extracted, other blocks schematic |
+| Buffer phase margin, worst code (deg) | 84.1 | 93.4 | 86.3 | 74.7 | 83.7 | ≥ 50 | trip_core extracted, other blocks schematic |
+| Ladder A feed sink V_DS (mV) | 221 | 165 | 167 | 278 | 278 | ≥ 100 (own row) | trip_core extracted, other blocks schematic |
+| trip_bias reference loop phase margin (deg) | 65.2 | 68.4 | 68.1 | 79.3 | 60.1 | ≥ 50 (own row) | trip_core extracted, other blocks schematic |
+| trip_bias copy loop phase margin (deg) | 67.5 | 70.2 | 72.7 | 64 | 63.6 | ≥ 50 (own row) | trip_core extracted, other blocks schematic |
+| Worst trip error, five code pairs (% of I_REF) | 0.566 | 1.25 | 0.395 | 2.35 | 1.1 | 1.56 (own row) | trip_core extracted, other blocks schematic |
+| Shortest decision hold-off (us) | 0.52 | 0.529 | 0.541 | 0.5 | 0.486 | ≥ 0.25 (own row) | trip_core extracted, other blocks schematic |
+| Longest decision hold-off (us) | 0.523 | 0.533 | 0.546 | 0.5 | 0.489 | 0.6 (own row) | trip_core extracted, other blocks schematic |
+| Extra edges, noisy slow crossings | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
+| Edges before the input, after a supply ramp | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
+| First trips after a supply ramp, error (LSB) | 0.248 | 0.484 | 0.252 | 1.33 | 0.524 | 1 (own row) | trip_core extracted, other blocks schematic |
 
 The centre shift is the sigma of 30 fixed-seed mismatch samples at tt. The dnl figures are the DNL
 of each ladder's 64 levels summed from its six bit weights. The sums miss the measured code 63 by
-up to @CHECK@ LSB (alpha_check_lsb and beta_check_lsb in the same run), which the note on the dnl
+up to 1.28 LSB (alpha_check_lsb and beta_check_lsb in the same run), which the note on the dnl
 bench discusses. Other figures from the same run: the shortest pulse of out in the func bench
-(@PULSE@), the decision hold-off (@HOLDOFF@) and the DNL of the drawn core alone (@COREDNL@, and
-@SIGMA3@ LSB at 3 sigma over 30 mismatch samples at tt, from `signoff run signoff/trip_core.toml`).
+(tt 83.4 us, ss_cold 83.0 us, ss_hot 83.2 us, ff_hot 84.2 us, ff_cold 83.5 us), the decision hold-off (0.49 to 0.55 us over the corners) and the DNL of the drawn core alone (0.095 LSB, and
+0.354 LSB at 3 sigma over 30 mismatch samples at tt, from `signoff run signoff/trip_core.toml` in the CI run of
+commit 0f45f59, whose core is the same).
 
 ![Hysteresis loop at tt, alpha = beta = 1/2](plots/hysteresis_tt.png)
 
 ## Area
 
-The drawn core covers @AREA@ um² (122.5 um by 54.3 um), from signoff's trip_core.area_um2. More than
+The drawn core covers 6652 um² (122.5 um by 54.3 um), from signoff's trip_core.area_um2 in the CI run of
+commit 0f45f59. More than
 half of it is the bank of Metal2 tracks below the array, one track per net. The other blocks are not
 drawn yet, and the control logic is not built, so the area of the whole IP is not given here.
 
