@@ -73,8 +73,9 @@ held at one potential, is 0.095 LSB. Over 30 mismatch samples at tt the worst DN
 ![Hysteresis loop at tt](doc/plots/hysteresis_tt.png)
 
 The loop above is the hyst bench at tt from the same run (`python3 measure/plot.py hysteresis`).
-The last line of the run of signoff/trip.toml is SIGNOFF OPEN: everything that failed is on the
-pending list. At ff_hot the lower trip sits up to 24 nA low, from the gate current of the ladder
+That run of signoff/trip.toml ended SIGNOFF FAIL on the locked dnl rows (ladder A at ff_hot,
+ladder B at ss_cold), which were added to the pending list after it, with the dnl bench's doubts;
+every other failure was on the list already. At ff_hot the lower trip sits up to 24 nA low, from the gate current of the ladder
 units on vgl and of the feed switches, which misses our own trip-error, start-up and small-code wake
 rows there. The Verilog-A model and the control logic are not built, so their rows are open too.
 `signoff/pending` has every open item with its figure and reason, and `make check` prints it.
@@ -103,7 +104,9 @@ Outside CI, `make crossings` runs each block's shortest bench at the crossings o
 writes doc/crossings.md, and `make layout` draws the core into build/layout.
 
 `make check` is the test command, and `.ci/run` installs what it uses and calls it. On 8 cores the
-whole `make check` took 389 s in that run, against a target of 30 minutes.
+signoff run of signoff/trip.toml alone took 2,175 s of its checks in the run of bf735c6, and the
+whole `make check` about 50 minutes, against a target of 30 minutes. The dnl, trips and hyst
+benches with its 30 mismatch samples take most of it.
 
 The project needs `signoff`, the sign-off command installed on the machine, as well as ngspice 45,
 xschem, Magic, netgen, KLayout with its Python module (`PYTHON_EXE`) and the IHP SG13G2 kit under
