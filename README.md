@@ -105,7 +105,7 @@ writes doc/crossings.md, and `make layout` draws the core into build/layout.
 
 `make check` is the test command, and `.ci/run` installs what it uses and calls it. On 8 cores the
 signoff run of signoff/trip.toml alone took 2,175 s of its checks in the run of bf735c6, and the
-whole `make check` about 50 minutes, against a target of 30 minutes. The dnl, trips and hyst
+whole `make check` about 46 minutes, against a target of 30 minutes. The dnl, trips and hyst
 benches with its 30 mismatch samples take most of it.
 
 The project needs `signoff`, the sign-off command installed on the machine, as well as ngspice 45,
