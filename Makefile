@@ -9,7 +9,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-CELLS := trip_bias trip_vbias trip_rail trip_buf trip_a1 trip_a2 trip_steer trip_mocd trip_core
+CELLS := trip_bias trip_vbias trip_rail trip_leak trip_buf trip_a1 trip_a2 trip_steer trip_mocd trip_core
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

@@ -31,6 +31,9 @@ xcore pdb vgl vss in n2 vbuf ia ib en_a en_an en_b en_bn
 + sa5 sa4 sa3 sa2 sa1 sa0 da5 da4 da3 da2 da1 da0
 + sb5 sb4 sb3 sb2 sb1 sb0 db5 db4 db3 db2 db1 db0 trip_core
 
+* sinks from N1 what the ladders' gate current puts into it, from a replica on pdb
+xleak pdb in vss trip_leak
+
 * estimated wire loads between blocks
 * The core's own wiring now comes from its extraction. These stay for the routing between the
 * core and its neighbours (A1, A2, the buffer, the rail, trip_bias and trip_steer), which is not
