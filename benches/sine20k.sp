@@ -25,7 +25,7 @@ xload dvdd 0 out logic_load
 
 .control
 save v(sig) v(out) v(pd) v(vdd) v(dvdd) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(xdut.n2)
-tran 5n 225u 0 20n
+tran 5n 225u 0 50n
 set wr_singlescale
 set wr_vecnames
 wrdata sine20k.dat v(sig) v(out) v(pd) v(vdd) v(dvdd) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(xdut.n2)
