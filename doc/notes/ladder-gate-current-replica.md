@@ -35,8 +35,9 @@ hundred times more per um² than a ladder unit at vgl, so 3.9 um² stand for the
 node carries only about 45 fF, which is what lets it settle within a microsecond. The price is that
 its current follows vdd, where the ladders' does not. At the locked corners this does no harm, since
 the fast corners run at 1.32 V and the slow ones tunnel little. At ff and 85 °C with 1.08 V (a crossing
-outside the locked corners) the replica gives about 0.44 of its ff_hot current, and the trips there
-sit about as low as before the change.
+outside the locked corners) the replica alone gave 0.44 of its ff_hot current in a DC run, so we
+expect the trips there to sit nearly as low as before the change. No whole-circuit run was made at
+that crossing.
 
 The replica's current is sized between the ladders' current at 0/0 and at 63/63 (12 to 14 nA at
 ff_hot), so the trips at low codes now sit slightly high and those at high codes slightly low. Its
