@@ -24,7 +24,8 @@ while the ramp passes its threshold, once per wake. With it gone, dnl ran at tt,
 and wake at tt with no failure (`signoff sim`). The dnl bench also changed so that it has no decision
 flip on a ramp at all (see the note on the dnl bench).
 
-chgtol 1e-16 stays in the configuration. rshunt 1e12 stays too, because the power-down operating point
+chgtol 1e-16 stays in the configuration (the note on the step collapse without chgtol explains
+why). rshunt 1e12 stays too, because the power-down operating point
 at ss_cold does not converge without it.
 
 The hyst deck then stopped in the same way at its slow lower trip (1 nA/us) at tt, ss_cold and ff_hot
