@@ -39,6 +39,13 @@ outside the locked corners) the replica alone gave 0.44 of its ff_hot current in
 expect the trips there to sit nearly as low as before the change. No whole-circuit run was made at
 that crossing.
 
+A clamp on `leak`, gated by `hold`, ties the node to vss in power-down and through the wake hold.
+Without it the replica's channel charge at pdb's rise (about 45 fC) went through the diode, and its
+tail still reached the mirror after the hold: the wake at α = 1/64 with +7.8 nA (wakesmall) released
+at ss_hot in 4.15 us instead of 3.63 us, because that case settles against a 0.8 nA band. With the
+clamp it releases in 3.55 us at ss_hot and 3.05 us at ff_hot, where `leak` charges from the
+tunnelling current itself within about 0.4 us of the hold's end.
+
 The replica's current is sized between the ladders' current at 0/0 and at 63/63 (12 to 14 nA at
 ff_hot), so the trips at low codes now sit slightly high and those at high codes slightly low. Its
 mismatch (about 7 % of 13 nA at ff_hot, under 0.1 nA at tt) is small against the centre-shift row.
