@@ -37,4 +37,5 @@ C {lab_pin.sym} 20 -40 0 1 {name=l16 lab=vss}
 T {Holds leak at vss in power-down and through the wake hold, so the replica's channel charge
 at pdb's rise goes to vss, not through the mirror into N1. Afterwards leak charges from the
 tunnelling current itself, within about 0.4 us at ff_hot.} 60 -40 0 0 0.2 0.2 {}
-T {Subthreshold mirror, 1:1. V(leak) near 0.1 V keeps the diode saturated.} 60 -120 0 0 0.2 0.2 {}
+T {Subthreshold mirror, 1:1. The diode sits at only 60 to 110 mV, so the sink runs
+2 to 24 % above the replica over the corners, and the replica's size takes up the ff_hot share.} 60 -120 0 0 0.2 0.2 {}

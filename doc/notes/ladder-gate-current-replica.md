@@ -35,9 +35,11 @@ hundred times more per um² than a ladder unit at vgl, so 3.9 um² stand for the
 node carries only about 45 fF, which is what lets it settle within a microsecond. The price is that
 its current follows vdd, where the ladders' does not. At the locked corners this does no harm, since
 the fast corners run at 1.32 V and the slow ones tunnel little. At ff and 85 °C with 1.08 V (a crossing
-outside the locked corners) the replica alone gave 0.44 of its ff_hot current in a DC run, so we
-expect the trips there to sit nearly as low as before the change. No whole-circuit run was made at
-that crossing.
+outside the locked corners) the replica gives 0.42 of its ff_hot current in the circuit while a
+ladder unit keeps 0.95 of its own, so about 10 nA is left on N1 at 63/63. The fresh review of the
+change ran the trips, wakesmall and startup decks at that crossing (scratch copies of the ff_hot
+decks with the corner lines changed, before the hold clamp below was added): worst trip error
+1.055 % of I_REF, wake_small_code 3.72 us and startup_trips 0.57 LSB, all within their rows.
 
 A clamp on `leak`, gated by `hold`, ties the node to vss in power-down and through the wake hold.
 Without it the replica's channel charge at pdb's rise (about 45 fC) went through the diode, and its
@@ -48,4 +50,7 @@ tunnelling current itself within about 0.4 us of the hold's end.
 
 The replica's current is sized between the ladders' current at 0/0 and at 63/63 (12 to 14 nA at
 ff_hot), so the trips at low codes now sit slightly high and those at high codes slightly low. Its
-mismatch (about 7 % of 13 nA at ff_hot, under 0.1 nA at tt) is small against the centre-shift row.
+mismatch (7.1 % of 12.9 nA at ff_hot and 0.14 nA at tt, over 30 seeds of the block alone in the
+review) is small against the centre-shift row. The diode sits at only 60 to 110 mV, so the sink
+runs 2 to 24 % above the replica over the corners. The residue on N1 runs from about -8 nA at 0/0 to
++3 nA at 63/63 at ff_hot, and stays under 2 nA at tt and the slow corners.
