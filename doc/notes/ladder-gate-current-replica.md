@@ -39,7 +39,9 @@ outside the locked corners) the replica gives 0.42 of its ff_hot current in the 
 ladder unit keeps 0.95 of its own, so about 10 nA is left on N1 at 63/63. The fresh review of the
 change ran the trips, wakesmall and startup decks at that crossing (scratch copies of the ff_hot
 decks with the corner lines changed, before the hold clamp below was added): worst trip error
-1.055 % of I_REF, wake_small_code 3.72 us and startup_trips 0.57 LSB, all within their rows.
+1.055 % of I_REF, wake_small_code 3.72 us and startup_trips 0.57 LSB, all within their rows. With the
+clamp, `signoff sim crossings/trip_crossings.toml wakesmall --corner ff_hot_lv` gave 3.48 us and the
+same for startup gave 0.58 LSB.
 
 A clamp on `leak`, gated by `hold`, ties the node to vss in power-down and through the wake hold.
 Without it the replica's channel charge at pdb's rise (about 45 fC) went through the diode, and its
