@@ -1,72 +1,116 @@
 #!/usr/bin/env python3
 """Types out benches/dnl.sp (python3 benches/dnl_deck.py > benches/dnl.sp)."""
 
-STEP = 3.0        # us per code
-MARGIN = 0.5      # uA, the input sits this far from zero, beyond both trips of the idle code 0
-SPAN = 1.1        # uA, calibration range, from MARGIN - 0.05 so that it covers every code
-RAMP = 40.0       # us per calibration ramp (25 nA/us)
-WAKE = 8.0        # us, after the wake hold
-# Each bit's weight from a code of its own; 31 and 63 check that the weights add up.
-CODES = [0, 1, 2, 4, 8, 16, 32, 31, 63]
+# Each bit's weight from a code of its own; 31 and 63 check that the weights add up. The idle
+# ladder's code moves the active trip a little, most at codes 31 and 63, and it equals the code
+# read (ladder A) or the next one (ladder B), so the checks come first and carry that move
+# rather than the weights. No change turns on more than five unit switches at once.
+CODES = [63, 31, 0, 1, 2, 4, 8, 16, 32]
+LSB = 1 / 64          # uA
+WINDOW = 0.03         # uA either side of an ideal trip, crossed at SLOW
+SLOW = 0.005          # uA/us
+FAST = 0.1            # uA/us for OVERSHOOT either side of a window
+OVERSHOOT = 0.1       # uA, so that a trip outside its window is still crossed
+SWING = 0.5           # uA/us between the overshoots and the parks
+MARGIN = 2.0          # uA from the active trip to the input while a code changes
+HOLD = 2.0            # us held at a park after a code change
+RELEASE = 2.0         # us, power-down released
+FIRST = 8.0           # us, the input leaves its first park
+TAIL = 1.0            # us after the last overshoot
+
+
+def level(code):
+    return (code + 1) * LSB
 
 
 def schedule():
-    """Times (us) of each phase: calibrate A, sweep A, turn to B, calibrate B, sweep B."""
-    t = {"cal_a": WAKE}
-    t["sweep_a"] = t["cal_a"] + RAMP + 4
-    t["turn"] = t["sweep_a"] + len(CODES) * STEP
-    t["cal_b"] = t["turn"] + 12
-    t["sweep_b"] = t["cal_b"] + RAMP + 4
-    t["stop"] = t["sweep_b"] + len(CODES) * STEP
-    return t
+    """Input knots (us, uA), each crossing (direction, ladder, code) and each code change (us, ladder, code)."""
+    crossings = []
+    for code in CODES:
+        crossings.append((+1, "a", code))
+        crossings.append((-1, "b", code))
+    here = -(level(CODES[0]) + WINDOW + OVERSHOOT)
+    now = FIRST
+    knots = [(0.0, here), (now, here)]
+    changes = []
+    codes = {"a": CODES[0], "b": CODES[0]}
+
+    def go(value, rate):
+        nonlocal now, here
+        if abs(value - here) < 1e-9:
+            return
+        now = round(now + abs(value - here) / rate, 3)
+        here = value
+        knots.append((now, here))
+
+    for k, (direction, ladder, code) in enumerate(crossings):
+        trip = direction * level(code)
+        start = trip - direction * (WINDOW + OVERSHOOT)
+        if direction * (start - here) > 0:
+            go(start, SWING)
+        go(trip - direction * WINDOW, FAST)
+        go(trip + direction * WINDOW, SLOW)
+        go(trip + direction * (WINDOW + OVERSHOOT), FAST)
+        if k + 2 >= len(crossings):
+            continue
+
+        # the ladder just crossed is idle, and takes its next code at a park beyond both of its
+        # trips and MARGIN beyond the active ladder's trip
+        following = CODES[k // 2 + 1]
+        active = codes["b" if ladder == "a" else "a"]
+        park = max(level(code) + WINDOW + OVERSHOOT, level(following) + WINDOW + OVERSHOOT, MARGIN - level(active))
+        go(direction * park, SWING)
+        changes.append((now, ladder, following))
+        codes[ladder] = following
+        now = round(now + HOLD, 3)
+        knots.append((now, here))
+    knots.append((round(now + TAIL, 3), here))
+    return knots, crossings, changes
 
 
-def word(name, sweep):
-    """Each bit's PWL: code 0 until the sweep, then the codes of CODES, 2 ns edges."""
+def word(name, changes):
+    """One PWL per bit of a code word, code 0 at the start and 2 ns edges at each change."""
     lines = []
     for bit in range(5, -1, -1):
-        points = ["0 0"]
-        level = 0
-        for step, code in enumerate(CODES):
-            new = (code >> bit) & 1
-            if new != level:
-                when = sweep + step * STEP
-                points.append(f"{when:g}u {{{level}*dvdd}} {when + 0.002:g}u {{{new}*dvdd}}")
-                level = new
+        value = CODES[0] >> bit & 1
+        points = [f"0 {{{value}*dvdd}}"]
+        for when, ladder, code in changes:
+            if ladder != name:
+                continue
+            new = code >> bit & 1
+            if new != value:
+                points.append(f"{when:.3f}u {{{value}*dvdd}} {when + 0.002:.3f}u {{{new}*dvdd}}")
+                value = new
         lines.append(f"v{name}{bit} d{name}{bit} 0 pwl({' '.join(points)})\n"
                      f"r{name}{bit} d{name}{bit} {name}{bit} 2k")
     return "\n".join(lines)
 
 
+def pwl(knots):
+    text = [f"{when:.3f}u {value:.6f}" for when, value in knots]
+    lines = []
+    for start in range(0, len(text), 6):
+        lines.append(("vsig sig 0 pwl(" if start == 0 else "+ ") + " ".join(text[start:start + 6]))
+    return "\n".join(lines) + ")"
+
+
 def main():
-    t = schedule()
-    a_hold = t["turn"] + 1      # a returns to 0 under a power-down pulse, and the input then selects ladder B
-    near = MARGIN - 0.05
-    signal = (f"0 {-near:g} {t['cal_a']:g}u {-near:g} {t['cal_a'] + RAMP:g}u {-near - SPAN:g} "
-              f"{t['cal_a'] + RAMP + 2:g}u {-MARGIN:g} {t['turn'] + 1:g}u {-MARGIN:g} {t['turn'] + 1.5:g}u {near:g} "
-              f"{t['cal_b']:g}u {near:g} {t['cal_b'] + RAMP:g}u {near + SPAN:g} "
-              f"{t['cal_b'] + RAMP + 2:g}u {MARGIN:g}")
-    phase = (f"0 0 {t['sweep_a'] - 0.5:g}u 0 {t['sweep_a'] - 0.498:g}u 1 {t['turn']:g}u 1 {t['turn'] + 0.002:g}u 2 "
-             f"{t['sweep_b'] - 0.5:g}u 2 {t['sweep_b'] - 0.498:g}u 3")
-    a_word = word("a", t["sweep_a"]).replace("pwl(0 0", "pwl(0 0", 1)
-    a_lines = []
-    for line in a_word.splitlines():
-        if line.startswith("va"):
-            bit = int(line[2])
-            last = (CODES[-1] >> bit) & 1
-            line = line[:-1] + f" {a_hold:g}u {{{last}*dvdd}} {a_hold + 0.002:g}u 0)"
-        a_lines.append(line)
-    logic = ("v(sig) v(out) v(pd) v(vdd) v(dvdd) v(phase) v(in) v(xdut.n2) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) "
-             "v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)")
-    print(f"""* dnl: each ladder's 64 levels from its bit weights, read as steps of its sum current with N1 held by A1
-* Typed out by benches/dnl_deck.py. Each ladder steps through codes {", ".join(str(c) for c in CODES)}:
-* one code for each bit's weight, and 31 and 63 to check that the weights add up, as they must when
-* the sum and dump lines sit near one potential. The idle ladder's code is 0 and the input sits {MARGIN:g} uA from
-* zero, beyond both of its trips, so only the active ladder's state can hold. Codes step while the
-* circuit runs, which the product never does: a step draws a switch gate's charge from vgl and can
-* turn the decision for a moment, but the circuit returns to that state within the step. The current
-* in M1 is read from N2 - N1 at the end of each step through M1's own curve, which a slow ramp of the
-* input at code 0 measures first in the same run. Code a returns to 0 under a power-down pulse.
+    knots, crossings, changes = schedule()
+    stop = knots[-1][0]
+    saved = ("v(sig) v(out) v(pd) v(vdd) v(dvdd) v(in) v(xdut.n2) v(xdut.vbuf) v(xdut.xsplit.vgl) "
+             "v(xdut.xsplit.xsteer.busy) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)")
+    print(f"""* dnl: each ladder's levels and the trip errors from slow crossings, the idle ladder's code changed while running
+* Typed out by benches/dnl_deck.py. Ladder A is read at its upper trip and ladder B at its lower
+* trip, where N2 = N1 as at every real decision, at codes {", ".join(str(code) for code in CODES)}: one
+* code for each bit's weight, and 31 and 63 to check that the weights add up. Each crossing runs at
+* {SLOW * 1000:g} nA/us within {WINDOW * 1000:g} nA of its ideal trip and at {FAST * 1000:g} nA/us for {OVERSHOOT * 1000:g} nA either side, so that a trip
+* outside its window is still crossed. Beyond that the input swings at {SWING * 1000:g} nA/us to a park, where
+* the ladder just crossed, now idle, takes its next code and the input waits {HOLD:g} us.
+* Codes change while the circuit runs, which the product never does. The switch gates draw their
+* charge from vgl and their channels from N1 and vbuf, and A1 rings for about 0.5 us after it. At tt
+* that kick turned the decision with the input 1.65 uA beyond the active trip, so each park lies
+* {MARGIN:g} uA beyond it, and beyond both trips of the idle ladder, so that a turn would be undone at
+* once and show as extra edges. vgl settles within 3 us, before the next window.
 .include spice/trip_top.spice
 .include benches/fixture.spice
 .param dvdd={{2.4-vdd}}
@@ -77,26 +121,26 @@ vdigital dvdd 0 {{dvdd}}
 xiref vddb 0 irefb iref_source
 viref irefb iref 0
 
-* photodiode signal in uA; phase 0 calibrates A, 1 steps A, 2 calibrates B, 3 steps B
-vsig sig 0 pwl({signal})
+* photodiode signal in uA
+{pwl(knots)}
 xpd in 0 sig photodiode
-vphase phase 0 pwl({phase})
 
-vpd pdd 0 pwl(0 {{dvdd}} 2u {{dvdd}} 2.002u 0 {t['turn']:g}u 0 {t['turn'] + 0.002:g}u {{dvdd}}
-+ {t['turn'] + 2:g}u {{dvdd}} {t['turn'] + 2.002:g}u 0)
+vpd pdd 0 pwl(0 {{dvdd}} {RELEASE:g}u {{dvdd}} {RELEASE + 0.002:g}u 0)
 rpd pdd pd 2k
-{chr(10).join(a_lines)}
-{word("b", t["sweep_b"])}
+
+* codes
+{word("a", changes)}
+{word("b", changes)}
 
 xdut vdd 0 iref in pd a5 a4 a3 a2 a1 a0 b5 b4 b3 b2 b1 b0 out trip_top
 xload dvdd 0 out logic_load
 
 .control
-save {logic}
-tran 20n {t['stop']:g}u 0 100n
+save {saved}
+tran 20n {stop:.3f}u 0 100n
 set wr_singlescale
 set wr_vecnames
-wrdata dnl.dat {logic}
+wrdata dnl.dat {saved}
 .endc
 .end""")
 

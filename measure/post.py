@@ -12,6 +12,11 @@ from measure import trip  # noqa: E402
 BITS = range(5, -1, -1)
 WATCHDOG_VOLTS = 15  # the func deck stops once out has swung through this much in all
 SMALL_CODE_ALPHA = 4 / 64  # wakes at alpha up to 1/16 are judged on their own
+DNL_CODES = [0, 1, 2, 4, 8, 16, 32, 31, 63]
+# The dnl deck's parks lie 2 uA beyond the active trip, so an edge within this of its trip is its
+# crossing, however far off, and a turn at a park is not.
+CROSSING_UA = 1.0
+LEAD_US = 0.5
 
 
 def load(folder, bench):
@@ -36,8 +41,10 @@ class Run:
         self.dvdd = float(np.median(trip.column(table, "dvdd")))
         self.out = trip.column(table, "out")
         self.active = trip.column(table, "pd") < 0.5 * self.dvdd
-        self.alpha = trip.fraction(trip.code_word([trip.column(table, f"a{b}") for b in BITS], self.dvdd))
-        self.beta = trip.fraction(trip.code_word([trip.column(table, f"b{b}") for b in BITS], self.dvdd))
+        self.a_code = trip.code_word([trip.column(table, f"a{b}") for b in BITS], self.dvdd)
+        self.b_code = trip.code_word([trip.column(table, f"b{b}") for b in BITS], self.dvdd)
+        self.alpha = trip.fraction(self.a_code)
+        self.beta = trip.fraction(self.b_code)
         self.edges = trip.logic_edges(self.t, self.out, self.vdd)
 
     def wakes(self):
@@ -107,25 +114,6 @@ def crossings(run, folder, name):
             notes.write(f"wake at {start * 1e6:.2f} us, alpha {a:.4f}, beta {b:.4f}: upper trip error "
                         f"{100 * rise / trip.I_REF_UA:+.3f} %, lower {100 * fall / trip.I_REF_UA:+.3f} % of I_REF\n")
     return spans, errors
-
-
-def trips(table, folder):
-    run = Run(table)
-    spans, errors = crossings(run, folder, "trips")
-    upper = max((rise for rise, _ in errors), key=abs)
-    lower = max((fall for _, fall in errors), key=abs)
-    figure("error_pct", 100 * max(abs(upper), abs(lower)) / trip.I_REF_UA)
-    figure("upper_err_pct", 100 * upper / trip.I_REF_UA)
-    figure("lower_err_pct", 100 * lower / trip.I_REF_UA)
-    figure("extra_edges", trip.extra_edges(run.edges, spans))
-
-    # hold-off after each edge, from the timer's busy signal; power-down clears a hold-off early
-    holds = trip.pulse_widths(run.t, trip.column(table, "busy"), run.vdd, run.active)
-    awake = [when for when, _ in run.edges if run.active[np.searchsorted(run.t, when)]]
-    if len(holds) < len(awake):
-        raise trip.MeasureError(f"{len(awake)} edges of out while awake but only {len(holds)} hold-offs")
-    figure("holdoff_min_us", 1e6 * min(holds))
-    figure("holdoff_max_us", 1e6 * max(holds))
 
 
 def noisy(table, folder):
@@ -206,47 +194,6 @@ def supply(table, folder):
     figure("pd_na", 1e9 * np.trapezoid(current[down], t[down]) / np.ptp(t[down]))
 
 
-def ladder_levels(t, signal, difference, phase, code, calibrate, sweep, codes):
-    """Sum current of each code in codes, up to one offset, from N2 - N1 through M1's calibrated curve.
-
-    In the calibrate phase the input ramps at code 0, so the current in M1 is the input less one
-    fixed ladder current. In the sweep phase the input is fixed and each code holds for a while.
-    """
-    ramp = phase == calibrate
-    if not np.any(ramp):
-        raise trip.MeasureError(f"no calibration phase {calibrate}")
-    inside = np.nonzero(ramp)[0]
-    slope = np.sign(np.gradient(signal, t))[inside]
-    # the calibration is the longest stretch of the phase with the input moving one way
-    runs = np.split(inside, np.nonzero((np.diff(inside) != 1) | (np.diff(slope) != 0))[0] + 1)
-    runs = [run for run in runs if slope[np.searchsorted(inside, run[0])] != 0]
-    if not runs:
-        raise trip.MeasureError(f"the input never ramps in calibration phase {calibrate}")
-    longest = max(runs, key=lambda run: t[run[-1]] - t[run[0]])
-    span = longest[t[longest] > t[longest[0]] + 0.5e-6]
-    curve_v, curve_i = difference[span], signal[span]
-    order = np.argsort(curve_v)
-    if np.any(np.diff(curve_v[order]) <= 0):
-        curve_v, unique = np.unique(curve_v[order], return_index=True)
-        curve_i = curve_i[order][unique]
-    else:
-        curve_v, curve_i = curve_v[order], curve_i[order]
-    levels = {}
-    for value in codes:
-        samples = np.nonzero((phase == sweep) & (code == value))[0]
-        if len(samples) < 2:
-            raise trip.MeasureError(f"code {value} is not held in sweep phase {sweep}")
-        # a code also shows for an instant while several bits switch, so take its longest hold
-        held = max(np.split(samples, np.nonzero(np.diff(samples) != 1)[0] + 1),
-                   key=lambda run: t[run[-1]] - t[run[0]])
-        settled = held[t[held] >= t[held[0]] + 0.75 * (t[held[-1]] - t[held[0]])]
-        reading = float(np.mean(difference[settled]))
-        if not curve_v[0] <= reading <= curve_v[-1]:
-            raise trip.MeasureError(f"code {value}: N2 - N1 of {reading * 1e3:.2f} mV is outside the calibration")
-        levels[value] = float(np.interp(reading, curve_v, curve_i))
-    return levels
-
-
 def superposed(levels, checks=(31, 63)):
     """All 64 levels from code 0 and the six one-bit codes, and the worst miss of the check codes in LSB."""
     weights = [levels[1 << bit] - levels[0] for bit in range(trip.CODE_BITS)]
@@ -257,19 +204,106 @@ def superposed(levels, checks=(31, 63)):
     return every, worst
 
 
+def ladder_fit(levels, idle):
+    """The 64 levels of a ladder from its readings at DNL_CODES, and the worst residual of the readings in LSB.
+
+    A1 holds N1 a little off vbuf, which drives a current through each ladder from its sum line to
+    its dump line. That current follows the ladder's sum-to-dump conductance, which does not add up
+    by bits, and the idle ladder at its own code adds the same. So each reading is fitted as an
+    offset, the weights of its bits, and one factor times the conductance of both ladders; the 64
+    levels then leave the idle ladder's share out, as with a code that never changes.
+    """
+    shape = trip.sum_dump_conductance()
+    rows = np.array([[1.0] + [float(code >> bit & 1) for bit in range(trip.CODE_BITS)]
+                     + [shape[code] + shape[idle[code]]] for code in DNL_CODES])
+    readings = np.array([levels[code] for code in DNL_CODES])
+    if np.linalg.matrix_rank(rows) < rows.shape[1]:
+        raise trip.MeasureError("the readings cannot tell the bit weights from the sum-to-dump term")
+    terms = np.linalg.lstsq(rows, readings, rcond=None)[0]
+    every = np.array([terms[0] + sum(terms[1 + bit] for bit in range(trip.CODE_BITS) if code >> bit & 1)
+                      + terms[-1] * shape[code] for code in range(2 ** trip.CODE_BITS)])
+    lsb = (every[-1] - every[0]) / (2 ** trip.CODE_BITS - 1)
+    return every, float(np.max(np.abs(rows @ terms - readings))) / lsb
+
+
+def slow_crossings(run):
+    """Every decision against the ideal trigger with the codes in force: (time, direction, a, b, signal, error)."""
+    expected = trip.ideal_edges(run.t, run.signal, run.alpha * trip.I_REF_UA, run.beta * trip.I_REF_UA, run.active)
+    awake = [(when, direction) for when, direction in run.edges if run.active[np.searchsorted(run.t, when)]]
+    found, used = trip.match_edges(awake, expected, run.t, run.signal, CROSSING_UA)
+    for (when, direction, level), match in zip(expected, found):
+        if match is None:
+            kind = "rising" if direction > 0 else "falling"
+            raise trip.MeasureError(f"no {kind} edge within {CROSSING_UA * 1e3:g} nA of the trip at "
+                                    f"{level:+.4f} uA near {when * 1e6:.2f} us")
+    crossings = []
+    for (_, direction, _), when in zip(expected, found):
+        k = np.searchsorted(run.t, when)
+        a, b = int(run.a_code[k]), int(run.b_code[k])
+        ideal = trip.fraction(a) if direction > 0 else -trip.fraction(b)
+        value = float(np.interp(when, run.t, run.signal))
+        crossings.append((when, direction, a, b, value, value - ideal * trip.I_REF_UA))
+    return crossings, used.count(False)
+
+
 def dnl(table, folder):
     run = Run(table)
-    phase = np.rint(trip.column(table, "phase")).astype(int)
-    difference = trip.column(table, "n2") - trip.column(table, "in")
-    a_code = trip.code_word([trip.column(table, f"a{b}") for b in BITS], run.dvdd)
-    b_code = trip.code_word([trip.column(table, f"b{b}") for b in BITS], run.dvdd)
-    codes = [0] + [1 << bit for bit in range(trip.CODE_BITS)] + [31, 63]
-    alpha = {code: -level for code, level in ladder_levels(run.t, run.signal, difference, phase, a_code, 0, 1, codes).items()}
-    beta = ladder_levels(run.t, run.signal, difference, phase, b_code, 2, 3, codes)
-    for name, levels in (("alpha", alpha), ("beta", beta)):
-        every, worst = superposed(levels)
-        figure(f"{name}_lsb", trip.dnl(every))
-        figure(f"{name}_check_lsb", worst)
+    crossings, extra = slow_crossings(run)
+    sum_dump = trip.column(table, "in") - trip.column(table, "vbuf")
+    decision = trip.column(table, "n2") - trip.column(table, "in")
+    if not crossings:
+        raise trip.MeasureError("the input never crosses a trip")
+
+    # each decision, with the operating point of A1 and A2 just before it
+    worst = max(crossings, key=lambda crossing: abs(crossing[5]))
+    with open(Path(folder) / "dnl_cases.txt", "w") as notes:
+        notes.write(f"N1 - vbuf and N2 - N1 are read {LEAD_US:g} us before each edge\n")
+        for when, direction, a, b, value, error in crossings:
+            before = when - LEAD_US * 1e-6
+            notes.write(f"{'rise' if direction > 0 else 'fall'} at {when * 1e6:8.2f} us, a {a:2d}, b {b:2d}: "
+                        f"{value * 1e3:+9.3f} nA, error {100 * error / trip.I_REF_UA:+.3f} % of I_REF, "
+                        f"N1 - vbuf {1e3 * np.interp(before, run.t, sum_dump):+.4f} mV, "
+                        f"N2 - N1 {1e3 * np.interp(before, run.t, decision):+.4f} mV\n")
+        notes.write(f"worst: the {'rise' if worst[1] > 0 else 'fall'} at {worst[0] * 1e6:.2f} us, "
+                    f"a {worst[2]}, b {worst[3]}\n")
+
+    # ladder A at its upper trips, ladder B at its lower trips, each beside the other's code
+    ladders = {"alpha": ({}, {}), "beta": ({}, {})}
+    for when, direction, a, b, value, _ in crossings:
+        if direction > 0:
+            ladders["alpha"][0][a], ladders["alpha"][1][a] = value, b
+        else:
+            ladders["beta"][0][b], ladders["beta"][1][b] = -value, a
+    figures = {}
+    for name, (levels, idle) in ladders.items():
+        missing = [code for code in DNL_CODES if code not in levels]
+        if missing:
+            raise trip.MeasureError(f"{name}: no crossing at code {', '.join(str(code) for code in missing)}")
+        every, residual = ladder_fit(levels, idle)
+        figures[f"{name}_lsb"] = trip.dnl(every)
+        figures[f"{name}_check_lsb"] = superposed(levels)[1]
+        figures[f"{name}_fit_lsb"] = residual
+
+    # trip errors, each against its ideal with the codes of the moment
+    upper = max((error for _, direction, _, _, _, error in crossings if direction > 0), key=abs)
+    lower = max((error for _, direction, _, _, _, error in crossings if direction < 0), key=abs)
+    figures["error_pct"] = 100 * max(abs(upper), abs(lower)) / trip.I_REF_UA
+    figures["upper_err_pct"] = 100 * upper / trip.I_REF_UA
+    figures["lower_err_pct"] = 100 * lower / trip.I_REF_UA
+    figures["extra_edges"] = extra
+    worst_sum_dump = max((np.interp(when - LEAD_US * 1e-6, run.t, sum_dump) for when, *_ in crossings), key=abs)
+    figures["sum_dump_mv"] = 1e3 * worst_sum_dump
+
+    # hold-off after each edge, from the timer's busy signal
+    holds = trip.pulse_widths(run.t, trip.column(table, "busy"), run.vdd, run.active)
+    awake = [when for when, _ in run.edges if run.active[np.searchsorted(run.t, when)]]
+    if len(holds) < len(awake):
+        raise trip.MeasureError(f"{len(awake)} edges of out while awake but only {len(holds)} hold-offs")
+    figures["holdoff_min_us"] = 1e6 * min(holds)
+    figures["holdoff_max_us"] = 1e6 * max(holds)
+
+    for name, value in figures.items():
+        figure(name, value)
 
 
 def loop(table, folder):
@@ -319,7 +353,7 @@ def startup(table, folder):
 
 
 BENCHES = {"func": func, "startup": startup, "hyst": hyst, "sine20k": sine20k, "wake": wake,
-           "supply": supply, "dnl": dnl, "loop": loop, "trips": trips, "noisy": noisy}
+           "supply": supply, "dnl": dnl, "loop": loop, "noisy": noisy}
 
 
 def main(argv):

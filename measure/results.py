@@ -26,7 +26,7 @@ ROWS = [
     ("feed_sink_headroom", "Ladder A feed sink V_DS (mV)", "≥ 100 (own row)", min),
     ("bias_reference_phase_margin", "trip_bias reference loop phase margin (deg)", "≥ 50 (own row)", min),
     ("bias_copy_phase_margin", "trip_bias copy loop phase margin (deg)", "≥ 50 (own row)", min),
-    ("trip_error", "Worst trip error, five code pairs (% of I_REF)", "1.56 (own row)", max),
+    ("trip_error", "Worst trip error, dnl crossings (% of I_REF)", "1.56 (own row)", max),
     ("holdoff_shortest", "Shortest decision hold-off (us)", "≥ 0.25 (own row)", min),
     ("holdoff_longest", "Longest decision hold-off (us)", "0.6 (own row)", max),
     ("noisy_extra_edges", "Extra edges, noisy slow crossings", "0 (own row)", max),

@@ -105,28 +105,34 @@ def _between(t, y, k, level):
     return t[k - 1] + (level - y[k - 1]) / (y[k] - y[k - 1]) * (t[k] - t[k - 1])
 
 
-def wrong_edges(actual, expected, t, signal, tolerance):
-    """Edges missing, extra, or further than tolerance from their trip, counted against an ideal trigger.
+def match_edges(actual, expected, t, signal, tolerance):
+    """The actual edge that answers each expected one, or None, and the flags of the actual edges used.
 
     actual: [(time, direction)], expected: [(time, direction, level)] in time order.
     An expected edge takes the first free actual edge of its direction that falls after the
     expected edge before it and before the one after it, with the signal there within tolerance.
     """
     used = [False] * len(actual)
-    missing = 0
+    found = []
     for k, (when, direction, level) in enumerate(expected):
         start = expected[k - 1][0] if k > 0 else -np.inf
         stop = expected[k + 1][0] if k + 1 < len(expected) else np.inf
-        found = False
+        match = None
         for j, (edge_time, edge_direction) in enumerate(actual):
             if used[j] or edge_direction != direction or not start < edge_time < stop:
                 continue
             if abs(np.interp(edge_time, t, signal) - level) <= tolerance:
-                used[j] = found = True
+                used[j] = True
+                match = edge_time
                 break
-        missing += not found
-    extra = used.count(False)
-    return missing + extra
+        found.append(match)
+    return found, used
+
+
+def wrong_edges(actual, expected, t, signal, tolerance):
+    """Edges missing, extra, or further than tolerance from their trip, counted against an ideal trigger."""
+    found, used = match_edges(actual, expected, t, signal, tolerance)
+    return found.count(None) + used.count(False)
 
 
 def trip_levels(edges, t, signal):
@@ -146,6 +152,45 @@ def dnl(levels):
     if mean <= 0:
         raise MeasureError("the staircase does not rise")
     return float(np.max(np.abs(steps / mean - 1.0)))
+
+
+def sum_dump_conductance():
+    """Conductance from a ladder's sum line to its dump line at each code, in unit conductances, feed open.
+
+    trip_mocd is an R-2R ladder of equal units: from the top down each node has a leg of one unit
+    and a switch of one unit to the sum or the dump line, and a rung of one unit to the next node;
+    the last node ends in two units in series to the sum line.
+    """
+    nodes = 6
+    shape = np.zeros(2 ** CODE_BITS)
+    for code in range(2 ** CODE_BITS):
+        # unknowns: ladder nodes from the top, then the leg ends, then the terminating branch's middle
+        size = 2 * nodes + 1
+        matrix = np.zeros((size, size))
+        drive = np.zeros(size)
+
+        def unit(a, b):
+            matrix[a, a] += 1
+            matrix[b, b] += 1
+            matrix[a, b] -= 1
+            matrix[b, a] -= 1
+
+        def to_line(a, volts):
+            matrix[a, a] += 1
+            drive[a] += volts
+
+        for k in range(nodes):
+            bit = CODE_BITS - 1 - k
+            unit(k, nodes + k)
+            to_line(nodes + k, float(code >> bit & 1))
+            if k + 1 < nodes:
+                unit(k, k + 1)
+        unit(nodes - 1, 2 * nodes)
+        to_line(2 * nodes, 1.0)
+        volts = np.linalg.solve(matrix, drive)
+        ends = [nodes + k for k in range(nodes) if code >> (CODE_BITS - 1 - k) & 1] + [2 * nodes]
+        shape[code] = sum(1.0 - volts[end] for end in ends)
+    return shape
 
 
 def tian_loop_gain(voltage_run, current_run):

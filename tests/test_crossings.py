@@ -34,22 +34,6 @@ def test_extra_edges_and_shortest_pulse():
         trip.shortest_pulse(edges[:1])
 
 
-@pytest.mark.parametrize("case, worst, upper, lower", [
-    ("trips_upper_worst.dat", 1.2, 1.2, -0.9),
-    ("trips_lower_worst.dat", 1.2, -0.9, 1.2),
-])
-def test_trips_picks_the_worst_error(tmp_path, case, worst, upper, lower):
-    result, figures = post("trips", case, tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert figures["error_pct"] == pytest.approx(worst, abs=0.3)
-    assert figures["upper_err_pct"] == pytest.approx(upper, abs=0.3)
-    assert figures["lower_err_pct"] == pytest.approx(lower, abs=0.3)
-    assert figures["extra_edges"] == 0
-    assert figures["holdoff_min_us"] == pytest.approx(0.3, abs=0.1)
-    assert figures["holdoff_max_us"] == pytest.approx(0.5, abs=0.1)
-    assert (tmp_path / "trips_cases.txt").read_text().count("wake at") == 3
-
-
 def test_pulse_widths_skip_a_cut_pulse():
     t = np.linspace(0, 10, 1001)
     v = np.where((t > 1) & (t < 1.5) | (t > 4) & (t < 6) | (t > 9.5), 1.0, 0.0)
@@ -62,17 +46,6 @@ def test_pulse_widths_leave_out_a_pulse_cut_by_power_down():
     assert trip.pulse_widths(t, v, 1.0, t < 4.02) == pytest.approx([0.5], abs=0.02)
 
 
-def test_trips_without_a_fall_fails(tmp_path):
-    result, _ = post("trips", "trips_no_fall.dat", tmp_path)
-    assert result.returncode != 0
-    assert "no falling edge" in result.stderr
-
-
-def test_trips_garbled(tmp_path):
-    result, _ = post("trips", "garbled.dat", tmp_path)
-    assert result.returncode != 0
-
-
 # extra edges of a noisy crossing
 
 def test_noisy_counts_a_runt(tmp_path):
@@ -83,7 +56,7 @@ def test_noisy_counts_a_runt(tmp_path):
 
 
 def test_noisy_clean_run(tmp_path):
-    result, figures = post("noisy", "trips_upper_worst.dat", tmp_path)
+    result, figures = post("noisy", "noisy_clean.dat", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["extra_edges"] == 0
     assert figures["shortest_pulse_us"] > 5

@@ -13,7 +13,8 @@ from measure import trip  # noqa: E402
 
 
 def post(bench, case, tmp_path):
-    shutil.copy(CASES / case, tmp_path / f"{bench}.dat")
+    if case:
+        shutil.copy(CASES / case, tmp_path / f"{bench}.dat")
     result = subprocess.run([sys.executable, str(ROOT / "measure" / "post.py"), bench, str(tmp_path)],
                             capture_output=True, text=True)
     figures = {}
@@ -194,43 +195,11 @@ def test_unknown_bench():
     assert result.returncode != 0
 
 
-# ladder levels from N2 - N1 through a calibrated M1 curve
+# bit-weight sums
 
 from measure import post as bench_post  # noqa: E402
 
-
-def m1_curve(current):
-    # a soft, nonlinear M1: about 70 mV per uA with some curvature
-    return 0.07 * current + 0.01 * current * np.abs(current)
-
-
 CODES = [0, 1, 2, 4, 8, 16, 32, 31, 63]
-
-
-@pytest.mark.parametrize("wide", [1, 5])
-def test_ladder_levels_recover_a_wide_bit(wide):
-    step = 0.015625
-    weights = step * 2.0 ** np.arange(6)
-    weights[wide] += 0.5 * step
-    sums = step + np.array([sum(weights[bit] for bit in range(6) if code >> bit & 1) for code in range(64)])
-    t_cal = np.linspace(0, 40e-6, 4001)
-    cal_signal = -0.45 - 1.1 * t_cal / 40e-6
-    t_sweep = 44e-6 + np.arange(len(CODES) * 30) * 0.1e-6
-    code = np.repeat(CODES, 30)
-    sweep_current = -0.5 - sums[code]
-    t = np.concatenate([t_cal, t_sweep])
-    signal = np.concatenate([cal_signal, np.full_like(t_sweep, -0.5)])
-    current = np.concatenate([cal_signal - sums[0], sweep_current])
-    difference = -m1_curve(current)
-    phase = np.concatenate([np.zeros_like(t_cal), np.ones_like(t_sweep)]).astype(int)
-    codes = np.concatenate([np.zeros_like(t_cal, dtype=int), code])
-    levels = bench_post.ladder_levels(t, signal, difference, phase, codes, 0, 1, CODES)
-    levels = {value: -level for value, level in levels.items()}
-    every, worst = bench_post.superposed(levels)
-    assert np.diff(every) == pytest.approx(np.diff(sums), abs=2e-4)
-    assert worst < 0.02
-    assert trip.dnl(every) == pytest.approx(trip.dnl(sums), abs=0.02)
-    assert trip.dnl(every) > 0.4
 
 
 @pytest.mark.parametrize("code, miss", [(63, 0.6), (31, -0.3)])
@@ -241,18 +210,6 @@ def test_superposition_reports_a_check_code_that_misses(code, miss):
     every, worst = bench_post.superposed(levels)
     assert worst == pytest.approx(abs(miss), abs=1e-6)
     assert trip.dnl(every) == pytest.approx(0.0, abs=1e-9)
-
-
-def test_ladder_levels_refuse_a_reading_outside_the_calibration():
-    t = np.linspace(0, 10e-6, 101)
-    signal = -0.1 - 0.1 * t / 10e-6
-    phase = np.zeros(101, dtype=int)
-    t2 = 12e-6 + np.arange(len(CODES) * 4) * 0.1e-6
-    difference = np.concatenate([-m1_curve(signal), np.full_like(t2, 0.5)])
-    with pytest.raises(trip.MeasureError):
-        bench_post.ladder_levels(np.concatenate([t, t2]), np.concatenate([signal, np.full_like(t2, -0.1)]),
-                                 difference, np.concatenate([phase, np.ones_like(t2, dtype=int)]),
-                                 np.concatenate([phase, np.repeat(CODES, 4)]), 0, 1, CODES)
 
 
 def test_func_stopped_early_while_oscillating(tmp_path):

@@ -54,12 +54,7 @@ def crossing_run(errors, holds, runt=None):
 
 
 if __name__ == "__main__":
-    # worst upper error +12 nA at 31/31, worst lower -9 nA at 47/15
-    # hold-offs of 0.3 and 0.5 us, the short one first
-    write("trips_upper_worst.dat", crossing_run([(0.004, 0.002), (0.012, -0.003), (-0.005, -0.009)], [0.3e-6, 0.5e-6]))
-    # the same sizes with upper and lower swapped, and the long hold-off first
-    write("trips_lower_worst.dat", crossing_run([(0.002, 0.004), (-0.003, 0.012), (-0.009, -0.005)], [0.5e-6, 0.3e-6]))
+    # trip errors of up to 12 nA, one edge a crossing
+    write("noisy_clean.dat", crossing_run([(0.004, 0.002), (0.012, -0.003), (-0.005, -0.009)], [0.3e-6, 0.5e-6]))
     # no error, and a 0.3 us runt in the high stretch of the second wake
     write("noisy_runt.dat", crossing_run([(0, 0)] * 3, [0.4e-6], runt=(70e-6, 0.3e-6)))
-    # the third wake never falls: its lower trip lies beyond the ramp
-    write("trips_no_fall.dat", crossing_run([(0, 0), (0, 0), (0, -0.2)], [0.4e-6]))
