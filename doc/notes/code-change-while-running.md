@@ -13,6 +13,7 @@ N2 - N1 went from +7 mV to -22 mV within 20 ns. That is more than the 7 mV that 
 step of bit 5 moves four units and would disturb the rail about four times as much.
 
 In the product codes change only in power-down, as the architecture requires, so this cannot happen
-there. The dnl bench now holds the idle ladder at code 0 with the input beyond both of its trips, so
-the circuit returns to the active ladder's state after each step, and reads only nine codes a
-ladder (see the note on the dnl bench).
+there. The dnl bench now changes only the idle ladder's code, which carries no current, with the input
+parked 2 uA beyond the active trip. An idle code change still kicks vgl, vbuf and N1, and at tt it
+still turned the decision at some changes with the input up to 1.65 uA beyond the active trip (see
+the note on the dnl bench), but at no change with 2 uA at any corner.
