@@ -33,7 +33,8 @@ def enable(name, a, partner, y, wn=None, wp=None):
             nmos(f"N{name}D", y, "pd", "vss", wn)]
 def rx_nor(name, a, y, keep):
     top, mid = f"{name.lower()}_s", f"{name.lower()}_m"
-    return [pmos(f"P{name}D", top, top, "vdd", 0.15, 1.0), pmos(f"P{name}A", mid, a, top, 0.15, 1.0),
+    # 0.6u pull-up: at 0.15u the keeper folded the operating point's gmin path (loop bench)
+    return [pmos(f"P{name}D", top, top, "vdd", 0.6, 1.0), pmos(f"P{name}A", mid, a, top, 0.6, 1.0),
             pmos(f"P{name}K", mid, keep, "vdd", 0.15, 1.0), pmos(f"P{name}B", y, "pd", mid, 0.3, 0.5),
             nmos(f"N{name}A", y, a, "vss"), nmos(f"N{name}B", y, "pd", "vss")]
 def xor2(name, a, b, y):
