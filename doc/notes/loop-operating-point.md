@@ -55,9 +55,9 @@ hold. At tt code 0 it left hold at 1.2 V, ihold at 0.42 V and the supply-ramp de
 at vdd and the ramp node at 0.08 V, which is the state after a wake. The loops' own nodes moved by
 microvolts only (N1 at 0.27093 V in both), and the margins agree to within 0.01 degree (below).
 
-## Change we would make in trip_steer
+## The change in trip_steer
 
-Each receiver's pull-up pair, MPDA*D and MPDA*A (and MPDB*D and MPDB*A), would be widened from
+Each receiver's pull-up pair, MPDA*D and MPDA*A (and MPDB*D and MPDB*A), is now widened from
 0.15 um to 0.6 um, with L unchanged. The output then stands high against the shunt before the keeper
 comes in, and dynamic gmin stepping gets through. Removing the keepers instead worked too at tt code
 0 and ss_hot code 31. With the wider pair the supply current at ff_hot and code 63, where every code
@@ -100,3 +100,13 @@ cells as built and once with the receivers' pull-up pairs widened. The gmin step
 `.option gshunt` at the stall. After the bias rows got their code, `signoff sim signoff/trip.toml
 loop --corner ff_hot --samples 0 -j 2` ran three decks in 73 s of CPU (130 s before) with the same
 figures.
+
+## After the change
+
+With the wider pull-ups and trip_leak in place, `signoff sim signoff/trip.toml loop --corner X
+--samples 0` ran every code at all five corners with no transient fallback, and the margins moved
+by under 0.4 degree from the last CI run. powerdown_current at ff_hot read 47.54 nA (supply bench).
+innoise at ss_cold still falls back. Its input sits inside the hysteresis at code 31, and scratch
+operating-point runs of its deck converged without trip_leak but not with it, even with the
+replica's drain and source on vss, so the replica's gate load on pdb tips that deck's gmin path.
+That case stays open in signoff/pending.
