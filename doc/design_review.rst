@@ -320,3 +320,79 @@ alone. The whole circuit was not part of that review.
        bench must read the ladders at N2 = N1.
      - dnl (alpha_check_lsb, beta_check_lsb); the pending rows dnl_alpha, dnl_beta and
        dnl_superposition
+
+Fourth round: the gate-current replica and the dnl bench
+--------------------------------------------------------
+
+The ff_hot trip offset left three of our own rows unmet, and the dnl bench's bit-weight sums did not
+add up. Two changes followed: trip_leak, a new leaf that sinks the ladders' gate current from N1 from
+a small replica on pdb, and a dnl bench that reads the ladders at their trip points. One fresh
+reviewer read trip_leak with the specification and the plan and worked the cases below, with block
+runs of trip_leak alone, scratch copies of whole-circuit decks, and three whole-circuit benches at
+one corner each. The dnl bench and the receiver change were not part of that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R4-1
+     - The replica's current follows vdd and the ladders' does not. At ff, 85 C and 1.08 V it gives
+       0.42 of its ff_hot current, so about 10 nA stays on N1 at codes 63/63.
+     - held
+     - None. In the review's scratch runs at that crossing the worst trip error was 1.055 % of
+       I_REF, wake_small_code 3.72 us and startup_trips 0.57 LSB.
+     - signoff sim of wakesmall and startup at the crossing ff_hot_lv (3.48 us, 0.58 LSB)
+   * - R4-2
+     - The diode sits at 60 to 110 mV, about 2 U_T, so it is not saturated and the sink runs 2 to
+       24 % above the replica over the corners.
+     - minor
+     - The replica's size takes up the ff_hot share. The schematic text and the note now say so.
+     - dnl (trip_error) at every corner
+   * - R4-3
+     - When pdb falls, the replica's channel charge drives leak to -0.7 V and forward-biases its
+       junctions, and at ss_cold the node stays there through a 2 us power-down.
+     - minor
+     - A clamp on leak, gated by hold, ties it to vss in power-down and through the wake hold. It
+       was added for R4-4 and covers this case too.
+     - supply at ff_hot (powerdown_current 47.5 nA); wake at every corner
+   * - R4-4
+     - After a wake the sink exceeds the replica by a tail of about n U_T C/t (4.5 nA at 1 us at
+       ss_hot), which pushes towards out low.
+     - held (review); mended
+     - The review found no row moved. A run of wakesmall at ss_hot on the unclamped version
+       released in 4.15 us against 3.63 us before trip_leak, so the clamp on hold was added (3.55
+       us).
+     - wake_small_code and wake_near_trip at every corner
+   * - R4-5
+     - The compensation is fixed while the ladders' share grows with the codes.
+     - held
+     - The residue runs from about -8 nA at 0/0 to +3 nA at 63/63 at ff_hot, within trip_error.
+       DNL is not moved, since a constant current cancels in the weights.
+     - dnl (trip_error, dnl_alpha, dnl_beta) at every corner
+   * - R4-6
+     - Mismatch and noise of the sink on N1.
+     - held
+     - 7.1 % of 12.9 nA at ff_hot and 0.14 nA at tt (30 seeds of the block); 1.46 nA rms of shot
+       noise against the noisy bench's 25 nA rms.
+     - centre_shift_sigma; noisy_extra_edges
+   * - R4-7
+     - The dnl bench's bit-weight sums missed codes 31 and 63 by up to 1.9 LSB even at the trip
+       points, because A1 holds N1 a little off vbuf and the ladders' sum-to-dump conductance does
+       not add by bits.
+     - serious
+     - The post fits the nine readings with the six weights, an offset and one factor times the
+       sum-to-dump conductance of both ladders, and rebuilds the 64 levels with the active
+       ladder's share kept and the idle ladder's left out. The idle ladder's gate current, which
+       rides on its code, adds about 0.02 LSB at ff_hot and stays in the figure.
+     - dnl (alpha_lsb, beta_lsb, alpha_fit_lsb, beta_fit_lsb) at every corner
+   * - R4-8
+     - The loop bench's operating points fell back to the transient at tt code 0 and ss_hot code 31:
+       a code receiver's keeper folded the gmin-stepping path.
+     - minor
+     - The receivers' pull-up pairs are 0.6 um wide. innoise at ss_cold still falls back.
+     - loop at every corner; innoise_operating_point in signoff/pending

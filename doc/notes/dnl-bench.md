@@ -114,5 +114,6 @@ The check misses follow N1 - vbuf, and the fit leaves at most 0.06 LSB. CPU is t
 signoff command, about 14 to 16 ms a time point, and it moves with the load on the machine: the same
 tt run took 535 s beside other workers' runs and 435 s alone. A decision costs 900 to 1,400 points
 (more at small codes, where the swap reinforces the decision least), an idle code change 350 to 500
-and the wake about 1,700. The ff_hot trip error is the lower trip about 23 nA low, from gate current
-onto N1, as in the pending record of trip_error.
+and the wake about 1,700. The ff_hot trip error in these runs is the lower trip about 23 nA low, from
+the ladders' gate current onto N1. These runs were made before trip_leak, which sinks that current
+(see the note on the ladders' gate current and its replica), was merged.
