@@ -346,7 +346,7 @@ one corner each. The dnl bench and the receiver change were not part of that rev
      - held
      - None. In the review's scratch runs at that crossing the worst trip error was 1.055 % of
        I_REF, wake_small_code 3.72 us and startup_trips 0.57 LSB.
-     - signoff sim of wakesmall and startup at the crossing ff_hot_lv (3.48 us, 0.58 LSB)
+     - the review's scratch runs at that crossing; make crossings does not run these benches
    * - R4-2
      - The diode sits at 60 to 110 mV, about 2 U_T, so it is not saturated and the sink runs 2 to
        24 % above the replica over the corners.
@@ -357,16 +357,17 @@ one corner each. The dnl bench and the receiver change were not part of that rev
      - When pdb falls, the replica's channel charge drives leak to -0.7 V and forward-biases its
        junctions, and at ss_cold the node stays there through a 2 us power-down.
      - minor
-     - A clamp on leak, gated by hold, ties it to vss in power-down and through the wake hold. It
-       was added for R4-4 and covers this case too.
+     - Not mended. No current comes from vdd and no row moves. A clamp on hold was tried for R4-4
+       and taken out again (below).
      - supply at ff_hot (powerdown_current 47.5 nA); wake at every corner
    * - R4-4
      - After a wake the sink exceeds the replica by a tail of about n U_T C/t (4.5 nA at 1 us at
        ss_hot), which pushes towards out low.
-     - held (review); mended
-     - The review found no row moved. A run of wakesmall at ss_hot on the unclamped version
-       released in 4.15 us against 3.63 us before trip_leak, so the clamp on hold was added (3.55
-       us).
+     - held
+     - The review found no row moved; wakesmall at ss_hot released in 4.15 us against 3.63 us
+       before trip_leak. A clamp on leak gated by hold gave 3.55 us there, but in CI it made leak
+       recharge from vss after the hold (wakesmall at tt 5.63 us) and stopped the noisy bench at
+       ss_cold at the wake, so it was removed.
      - wake_small_code and wake_near_trip at every corner
    * - R4-5
      - The compensation is fixed while the ladders' share grows with the codes.

@@ -32,7 +32,7 @@ xcore pdb vgl vss in n2 vbuf ia ib en_a en_an en_b en_bn
 + sb5 sb4 sb3 sb2 sb1 sb0 db5 db4 db3 db2 db1 db0 trip_core
 
 * sinks from N1 what the ladders' gate current puts into it, from a replica on pdb
-xleak pdb hold in vss trip_leak
+xleak pdb in vss trip_leak
 
 * estimated wire loads between blocks
 * The core's own wiring now comes from its extraction. These stay for the routing between the

@@ -6,9 +6,8 @@ S {}
 E {}
 T {trip_leak: replica of the ladders' gate current, sunk from N1} -400 -400 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -180 0 0 {name=p1 lab=on}
-C {ipin.sym} -400 -150 0 0 {name=p4 lab=hold}
-C {iopin.sym} -400 -120 0 0 {name=p2 lab=in}
-C {iopin.sym} -400 -90 0 0 {name=p3 lab=vss}
+C {iopin.sym} -400 -150 0 0 {name=p2 lab=in}
+C {iopin.sym} -400 -120 0 0 {name=p3 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -340 0 0 {name=MREPLICA l=6.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -370 0 1 {name=l1 lab=leak}
 C {lab_pin.sym} -20 -340 0 0 {name=l2 lab=on}
@@ -29,13 +28,5 @@ Its tunnelling tracks that of the ladder units on vgl over process and temperatu
 At vdd it tunnels about 100 times more per um2 than a ladder unit at vgl, so its 3.9 um2
 stand for the ladders' share on N1 and leak settles within 1 us of a wake.
 Sized for 12 to 14 nA at ff_hot.} 60 -370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -40 0 0 {name=MCLAMP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -70 0 1 {name=l13 lab=leak}
-C {lab_pin.sym} -20 -40 0 0 {name=l14 lab=hold}
-C {lab_pin.sym} 20 -10 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 20 -40 0 1 {name=l16 lab=vss}
-T {Holds leak at vss in power-down and through the wake hold, so the replica's channel charge
-at pdb's rise goes to vss, not through the mirror into N1. Afterwards leak charges from the
-tunnelling current itself, within about 0.4 us at ff_hot.} 60 -40 0 0 0.2 0.2 {}
 T {Subthreshold mirror, 1:1. The diode sits at only 60 to 110 mV, so the sink runs
 2 to 24 % above the replica over the corners, and the replica's size takes up the ff_hot share.} 60 -120 0 0 0.2 0.2 {}

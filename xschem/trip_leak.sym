@@ -14,9 +14,6 @@ L 4 -80 40 -80 -40 {}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=on dir=in}
 L 7 -100 -20 -80 -20 {}
 T {on} -75 -26 0 0 0.2 0.2 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=hold dir=in}
-L 7 -100 0 -80 0 {}
-T {hold} -75 -6 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=in dir=inout}
 L 7 80 0 100 0 {}
 T {in} 75 -6 0 1 0.2 0.2 {}

@@ -34,8 +34,8 @@ Even at 0.5 V the ladders' 74 units tunnel at ff_hot, and the share of that curr
 the sum lines (about 4.5 nA at codes 0/0 and 16 nA at 63/63) adds to the photocurrent. trip_leak
 sinks a matching current from N1. Its replica is one small NMOS with its gate on pdb, which tunnels
 about a hundred times more per um² than a unit at vgl, into a diode that a 1:1 mirror copies out of
-N1. It follows the ladders over process and temperature but not over the supply, and it is held off
-in power-down and through the wake hold.
+N1. It follows the ladders over process and temperature but not over the supply, and it is off in
+power-down, where its gate is at vss.
 
 ## Pins
 

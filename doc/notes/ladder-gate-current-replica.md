@@ -38,17 +38,20 @@ the fast corners run at 1.32 V and the slow ones tunnel little. At ff and 85 °C
 outside the locked corners) the replica gives 0.42 of its ff_hot current in the circuit while a
 ladder unit keeps 0.95 of its own, so about 10 nA is left on N1 at 63/63. The fresh review of the
 change ran the trips, wakesmall and startup decks at that crossing (scratch copies of the ff_hot
-decks with the corner lines changed, before the hold clamp below was added): worst trip error
-1.055 % of I_REF, wake_small_code 3.72 us and startup_trips 0.57 LSB, all within their rows. With the
-clamp, `signoff sim crossings/trip_crossings.toml wakesmall --corner ff_hot_lv` gave 3.48 us and the
-same for startup gave 0.58 LSB.
+decks with the corner lines changed, on trip_leak as it stands): worst trip error
+1.055 % of I_REF, wake_small_code 3.72 us and startup_trips 0.57 LSB, all within their rows.
 
-A clamp on `leak`, gated by `hold`, ties the node to vss in power-down and through the wake hold.
-Without it the replica's channel charge at pdb's rise (about 45 fC) went through the diode, and its
-tail still reached the mirror after the hold: the wake at α = 1/64 with +7.8 nA (wakesmall) released
-at ss_hot in 4.15 us instead of 3.63 us, because that case settles against a 0.8 nA band. With the
-clamp it releases in 3.55 us at ss_hot and 3.05 us at ff_hot, where `leak` charges from the
-tunnelling current itself within about 0.4 us of the hold's end.
+There is no clamp on `leak`. One gated by `hold` (a 0.3/0.13 NMOS to vss, on in power-down and
+through the wake hold) was tried, to keep the replica's channel charge at pdb's rise (about 45 fC)
+out of the mirror. It took wakesmall at ss_hot from 4.15 to 3.55 us, but in the CI run of b5917ca it
+failed twice: `leak` then had to recharge from vss on the tunnelling current
+alone after the hold, so wakesmall at tt released in 5.63 us against 5 (4.69 us at ff_cold), and the
+noisy bench at ss_cold stopped at the wake (timestep too small at 2 us). Scratch copies of those
+decks with the clamp's gate on vss ran through (noisy at ss_cold) and released in 3.80 us at tt and
+2.67 us at ff_cold, so the clamp was taken out again. Without it the tail of that charge sinks a few
+nA from N1 for some microseconds after a wake (towards out low, the state after a wake), and
+power-down entry drives `leak` below vss for a few microseconds, which forward-biases its junctions
+to the substrate but draws nothing from vdd.
 
 The replica's current is sized between the ladders' current at 0/0 and at 63/63 (12 to 14 nA at
 ff_hot), so the trips at low codes now sit slightly high and those at high codes slightly low. Its
