@@ -35,49 +35,48 @@ simulated from its extraction in every whole-circuit bench.
 Worst value at each corner. The core (both ladders, their feed switches and M1) is simulated from its
 extracted layout (capacitance only) in every whole-circuit bench, and the other blocks from their
 schematics with estimated wire loads between blocks. The figures come from `signoff run
-signoff/trip.toml`, run by `.ci/run` (`make check`) in a fresh clone of commit bf735c6, and the
+signoff/trip.toml`, run by `.ci/run` (`make check`) in a fresh clone of commit 3db5212, and the
 table was made from that run's values with `python3 measure/results.py`. Corners: tt (1.20 V, 27 C),
 ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C), ff_cold (1.32 V, -40 C).
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | Limit | Netlist |
 |---|---|---|---|---|---|---|---|
 | Wrong edges, whole circuit | 0 | 0 | 0 | 0 | 0 | 0 | trip_core extracted, other blocks schematic |
-| Hysteresis width error (% of I_REF) | 0.208 | 0.141 | 0.174 | 0.634 | 0.433 | ±3 | trip_core extracted, other blocks schematic |
-| Centre shift, sigma of 30 samples (% of I_REF) | 1.78 |  |  |  |  | 4 | trip_core extracted, other blocks schematic |
-| Ladder A worst DNL (LSB) | 0.117 | 0.36 | 0.0488 | 0.566 | 0.129 | 0.5 | trip_core extracted, other blocks schematic |
-| Ladder B worst DNL (LSB) | 0.0777 | 0.565 | 0.217 | 0.361 | 0.0227 | 0.5 | trip_core extracted, other blocks schematic |
-| Upper trip move at 20 kHz (% of αI_REF) | 5.24 | 5.21 | 7.45 | 5.35 | 3.81 | 10 | trip_core extracted, other blocks schematic |
-| Lower trip move at 20 kHz (% of βI_REF) | 5.71 | 5.69 | 7.89 | 5.82 | 4.19 | 10 | trip_core extracted, other blocks schematic |
-| Wake to a correct decision (us) | 2.27 | 2.69 | 2.6 | 1.96 | 1.87 | 5 | trip_core extracted, other blocks schematic |
-| Wake at 0.9 of a trip (us) | 2.79 | 2.22 | 3.1 | 2.61 | 2.21 | 5 (own row) | trip_core extracted, other blocks schematic |
+| Hysteresis width error (% of I_REF) | 0.208 | 0.142 | 0.174 | 0.634 | 0.433 | ±3 | trip_core extracted, other blocks schematic |
+| Centre shift, sigma of 30 samples (% of I_REF) | 1.79 |  |  |  |  | 4 | trip_core extracted, other blocks schematic |
+| Ladder A worst DNL (LSB) | 0.0579 | 0.207 | 0.0654 | 0.116 | 0.0631 | 0.5 | trip_core extracted, other blocks schematic |
+| Ladder B worst DNL (LSB) | 0.0187 | 0.201 | 0.042 | 0.118 | 0.00383 | 0.5 | trip_core extracted, other blocks schematic |
+| Upper trip move at 20 kHz (% of αI_REF) | 5.24 | 5.21 | 7.45 | 5.33 | 3.81 | 10 | trip_core extracted, other blocks schematic |
+| Lower trip move at 20 kHz (% of βI_REF) | 5.71 | 5.69 | 7.89 | 5.84 | 4.19 | 10 | trip_core extracted, other blocks schematic |
+| Wake to a correct decision (us) | 2.27 | 2.68 | 2.6 | 1.96 | 1.87 | 5 | trip_core extracted, other blocks schematic |
+| Wake at 0.9 of a trip (us) | 2.81 | 2.22 | 3.14 | 2.49 | 2.2 | 5 (own row) | trip_core extracted, other blocks schematic |
 | Active supply current (uA) | 47.3 |  |  |  |  | 80 at tt | trip_core extracted, other blocks schematic |
 | Power-down current (nA) |  |  |  | 47.5 |  | 100 at ff_hot | trip_core extracted, other blocks schematic |
-| A1 loop phase margin, worst code (deg) | 70.9 | 77 | 78.8 | 65.8 | 62.5 | ≥ 50 | trip_core extracted, other blocks schematic |
+| A1 loop phase margin, worst code (deg) | 70.9 | 77 | 78.8 | 65.9 | 62.5 | ≥ 50 | trip_core extracted, other blocks schematic |
 | Buffer phase margin, worst code (deg) | 84.1 | 93.4 | 86.3 | 74.7 | 83.7 | ≥ 50 | trip_core extracted, other blocks schematic |
 | Ladder A feed sink V_DS (mV) | 221 | 165 | 167 | 278 | 278 | ≥ 100 (own row) | trip_core extracted, other blocks schematic |
 | trip_bias reference loop phase margin (deg) | 65.2 | 68.4 | 68.1 | 79.3 | 60.1 | ≥ 50 (own row) | trip_core extracted, other blocks schematic |
-| trip_bias copy loop phase margin (deg) | 67.5 | 70.2 | 72.7 | 64 | 63.6 | ≥ 50 (own row) | trip_core extracted, other blocks schematic |
-| Worst trip error, five code pairs (% of I_REF) | 0.566 | 1.25 | 0.395 | 2.35 | 1.1 | 1.56 (own row) | trip_core extracted, other blocks schematic |
-| Shortest decision hold-off (us) | 0.52 | 0.529 | 0.541 | 0.5 | 0.486 | ≥ 0.25 (own row) | trip_core extracted, other blocks schematic |
-| Longest decision hold-off (us) | 0.523 | 0.533 | 0.546 | 0.5 | 0.489 | 0.6 (own row) | trip_core extracted, other blocks schematic |
+| trip_bias copy loop phase margin (deg) | 67.5 | 70.2 | 72.8 | 64 | 63.6 | ≥ 50 (own row) | trip_core extracted, other blocks schematic |
+| Worst trip error, dnl crossings (% of I_REF) | 0.395 | 1.33 | 0.497 | 1.05 | 0.69 | 1.56 (own row) | trip_core extracted, other blocks schematic |
+| Shortest decision hold-off (us) | 0.52 | 0.53 | 0.541 | 0.5 | 0.486 | ≥ 0.25 (own row) | trip_core extracted, other blocks schematic |
+| Longest decision hold-off (us) | 0.523 | 0.533 | 0.546 | 0.501 | 0.515 | 0.6 (own row) | trip_core extracted, other blocks schematic |
 | Extra edges, noisy slow crossings | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
 | Edges before the input, after a supply ramp | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
-| First trips after a supply ramp, error (LSB) | 0.248 | 0.484 | 0.252 | 1.33 | 0.524 | 1 (own row) | trip_core extracted, other blocks schematic |
+| First trips after a supply ramp, error (LSB) | 0.171 | 0.49 | 0.276 | 0.513 | 0.292 | 1 (own row) | trip_core extracted, other blocks schematic |
 
-The drawn core on its own (`signoff run signoff/trip_core.toml`, in the CI run of commit 0f45f59, whose core
-is the same) is clean in DRC and LVS,
-covers 6652 um², and its worst DNL over the 64 codes of either ladder, with the sum and dump lines
-held at one potential, is 0.095 LSB. Over 30 mismatch samples at tt the worst DNL has a median of
-0.124 LSB, a maximum of 0.288 LSB and 0.354 LSB at 3 sigma (limit 0.5).
+The drawn core on its own (`signoff run signoff/trip_core.toml`, same run) is clean in DRC and LVS,
+covers 6651 um², and its worst DNL over the 64 codes of either ladder, with the sum and dump lines
+held at one potential, is 0.095 LSB (ff_hot). Over 30 mismatch samples at tt the worst DNL has a
+median of 0.150 LSB, a maximum of 0.320 LSB and 0.354 LSB at 3 sigma (limit 0.5).
 
 ![Hysteresis loop at tt](doc/plots/hysteresis_tt.png)
 
 The loop above is the hyst bench at tt from the same run (`python3 measure/plot.py hysteresis`).
-That run of signoff/trip.toml ended SIGNOFF FAIL on the locked dnl rows (ladder A at ff_hot,
-ladder B at ss_cold), which were added to the pending list after it, with the dnl bench's doubts;
-every other failure was on the list already. At ff_hot the lower trip sits up to 24 nA low, from the gate current of the ladder
-units on vgl and of the feed switches, which misses our own trip-error, start-up and small-code wake
-rows there. The Verilog-A model and the control logic are not built, so their rows are open too.
+That run of
+signoff/trip.toml ended SIGNOFF OPEN: every row is met except those of the Verilog-A model and the
+control logic, which are not built. signoff noted that the loop bench at ss_cold code 0 and innoise at
+ss_cold reached their operating points only through ngspice's transient fallback (an open item).
+The trip_core run ended SIGNOFF PASS.
 `signoff/pending` has every open item with its figure and reason, and `make check` prints it.
 
 ## Ports
@@ -104,9 +103,9 @@ Outside CI, `make crossings` runs each block's shortest bench at the crossings o
 writes doc/crossings.md, and `make layout` draws the core into build/layout.
 
 `make check` is the test command, and `.ci/run` installs what it uses and calls it. On 8 cores the
-signoff run of signoff/trip.toml alone took 2,175 s of its checks in the run of bf735c6, and the
-whole `make check` about 46 minutes, against a target of 30 minutes. The dnl, trips and hyst
-benches with its 30 mismatch samples take most of it.
+whole `make check` took 1,688 s in the run of 3db5212 (the signoff run of signoff/trip.toml 1,339 s
+of it), against a target of 30 minutes. The hyst bench with its 30 mismatch samples, dnl and wake
+take most of it.
 
 The project needs `signoff`, the sign-off command installed on the machine, as well as ngspice 45,
 xschem, Magic, netgen, KLayout with its Python module (`PYTHON_EXE`) and the IHP SG13G2 kit under

@@ -77,48 +77,49 @@ slowly, and a pd released within about 5 us of vdd settling can see a wake hold 
 ## Characteristics
 
 Worst value at each corner from `signoff run signoff/trip.toml` as run by `.ci/run` in a fresh clone
-of commit bf735c6 (table by `python3 measure/results.py`). The core is simulated from its extracted
+of commit 3db5212 (table by `python3 measure/results.py`). The core is simulated from its extracted
 layout and the other blocks from their schematics, as the last column says.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | Limit | Netlist |
 |---|---|---|---|---|---|---|---|
 | Wrong edges, whole circuit | 0 | 0 | 0 | 0 | 0 | 0 | trip_core extracted, other blocks schematic |
-| Hysteresis width error (% of I_REF) | 0.208 | 0.141 | 0.174 | 0.634 | 0.433 | ±3 | trip_core extracted, other blocks schematic |
-| Centre shift, sigma of 30 samples (% of I_REF) | 1.78 |  |  |  |  | 4 | trip_core extracted, other blocks schematic |
-| Ladder A worst DNL (LSB) | 0.117 | 0.36 | 0.0488 | 0.566 | 0.129 | 0.5 | trip_core extracted, other blocks schematic |
-| Ladder B worst DNL (LSB) | 0.0777 | 0.565 | 0.217 | 0.361 | 0.0227 | 0.5 | trip_core extracted, other blocks schematic |
-| Upper trip move at 20 kHz (% of αI_REF) | 5.24 | 5.21 | 7.45 | 5.35 | 3.81 | 10 | trip_core extracted, other blocks schematic |
-| Lower trip move at 20 kHz (% of βI_REF) | 5.71 | 5.69 | 7.89 | 5.82 | 4.19 | 10 | trip_core extracted, other blocks schematic |
-| Wake to a correct decision (us) | 2.27 | 2.69 | 2.6 | 1.96 | 1.87 | 5 | trip_core extracted, other blocks schematic |
-| Wake at 0.9 of a trip (us) | 2.79 | 2.22 | 3.1 | 2.61 | 2.21 | 5 (own row) | trip_core extracted, other blocks schematic |
+| Hysteresis width error (% of I_REF) | 0.208 | 0.142 | 0.174 | 0.634 | 0.433 | ±3 | trip_core extracted, other blocks schematic |
+| Centre shift, sigma of 30 samples (% of I_REF) | 1.79 |  |  |  |  | 4 | trip_core extracted, other blocks schematic |
+| Ladder A worst DNL (LSB) | 0.0579 | 0.207 | 0.0654 | 0.116 | 0.0631 | 0.5 | trip_core extracted, other blocks schematic |
+| Ladder B worst DNL (LSB) | 0.0187 | 0.201 | 0.042 | 0.118 | 0.00383 | 0.5 | trip_core extracted, other blocks schematic |
+| Upper trip move at 20 kHz (% of αI_REF) | 5.24 | 5.21 | 7.45 | 5.33 | 3.81 | 10 | trip_core extracted, other blocks schematic |
+| Lower trip move at 20 kHz (% of βI_REF) | 5.71 | 5.69 | 7.89 | 5.84 | 4.19 | 10 | trip_core extracted, other blocks schematic |
+| Wake to a correct decision (us) | 2.27 | 2.68 | 2.6 | 1.96 | 1.87 | 5 | trip_core extracted, other blocks schematic |
+| Wake at 0.9 of a trip (us) | 2.81 | 2.22 | 3.14 | 2.49 | 2.2 | 5 (own row) | trip_core extracted, other blocks schematic |
 | Active supply current (uA) | 47.3 |  |  |  |  | 80 at tt | trip_core extracted, other blocks schematic |
 | Power-down current (nA) |  |  |  | 47.5 |  | 100 at ff_hot | trip_core extracted, other blocks schematic |
-| A1 loop phase margin, worst code (deg) | 70.9 | 77 | 78.8 | 65.8 | 62.5 | ≥ 50 | trip_core extracted, other blocks schematic |
+| A1 loop phase margin, worst code (deg) | 70.9 | 77 | 78.8 | 65.9 | 62.5 | ≥ 50 | trip_core extracted, other blocks schematic |
 | Buffer phase margin, worst code (deg) | 84.1 | 93.4 | 86.3 | 74.7 | 83.7 | ≥ 50 | trip_core extracted, other blocks schematic |
 | Ladder A feed sink V_DS (mV) | 221 | 165 | 167 | 278 | 278 | ≥ 100 (own row) | trip_core extracted, other blocks schematic |
 | trip_bias reference loop phase margin (deg) | 65.2 | 68.4 | 68.1 | 79.3 | 60.1 | ≥ 50 (own row) | trip_core extracted, other blocks schematic |
-| trip_bias copy loop phase margin (deg) | 67.5 | 70.2 | 72.7 | 64 | 63.6 | ≥ 50 (own row) | trip_core extracted, other blocks schematic |
-| Worst trip error, five code pairs (% of I_REF) | 0.566 | 1.25 | 0.395 | 2.35 | 1.1 | 1.56 (own row) | trip_core extracted, other blocks schematic |
-| Shortest decision hold-off (us) | 0.52 | 0.529 | 0.541 | 0.5 | 0.486 | ≥ 0.25 (own row) | trip_core extracted, other blocks schematic |
-| Longest decision hold-off (us) | 0.523 | 0.533 | 0.546 | 0.5 | 0.489 | 0.6 (own row) | trip_core extracted, other blocks schematic |
+| trip_bias copy loop phase margin (deg) | 67.5 | 70.2 | 72.8 | 64 | 63.6 | ≥ 50 (own row) | trip_core extracted, other blocks schematic |
+| Worst trip error, dnl crossings (% of I_REF) | 0.395 | 1.33 | 0.497 | 1.05 | 0.69 | 1.56 (own row) | trip_core extracted, other blocks schematic |
+| Shortest decision hold-off (us) | 0.52 | 0.53 | 0.541 | 0.5 | 0.486 | ≥ 0.25 (own row) | trip_core extracted, other blocks schematic |
+| Longest decision hold-off (us) | 0.523 | 0.533 | 0.546 | 0.501 | 0.515 | 0.6 (own row) | trip_core extracted, other blocks schematic |
 | Extra edges, noisy slow crossings | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
 | Edges before the input, after a supply ramp | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
-| First trips after a supply ramp, error (LSB) | 0.248 | 0.484 | 0.252 | 1.33 | 0.524 | 1 (own row) | trip_core extracted, other blocks schematic |
+| First trips after a supply ramp, error (LSB) | 0.171 | 0.49 | 0.276 | 0.513 | 0.292 | 1 (own row) | trip_core extracted, other blocks schematic |
 
-The centre shift is the sigma of 30 fixed-seed mismatch samples at tt. The dnl figures are the DNL
-of each ladder's 64 levels summed from its six bit weights. The sums miss the measured code 63 by
-up to 1.28 LSB (alpha_check_lsb and beta_check_lsb in the same run), which the note on the dnl
-bench discusses. Other figures from the same run: the shortest pulse of out in the func bench
-(tt 83.4 us, ss_cold 83.0 us, ss_hot 83.2 us, ff_hot 84.2 us, ff_cold 83.5 us), the decision hold-off (0.49 to 0.55 us over the corners) and the DNL of the drawn core alone (0.095 LSB, and
-0.354 LSB at 3 sigma over 30 mismatch samples at tt, from `signoff run signoff/trip_core.toml` in the CI run of
-commit 0f45f59, whose core is the same).
+The centre shift is the sigma of 30 fixed-seed mismatch samples at tt. The dnl bench reads each
+ladder at its trip points, at codes 0, 1 to 32 and the checks 31 and 63, and builds the 64 levels from
+the bit weights and a fitted sum-to-dump term (the note on the dnl bench explains why the plain sums
+do not add up). The trip error is the worst of its 18 slow crossings. Other figures from the same
+run: the shortest pulse of out in the func bench (tt 83.3 us, ss_cold 82.9 us, ss_hot 83.2 us,
+ff_hot 83.3 us, ff_cold 83.3 us), the decision hold-off (0.49 to 0.55 us over the corners) and the
+DNL of the drawn core alone (0.095 LSB at ff_hot; over 30 mismatch samples at tt a median of 0.150,
+a maximum of 0.320 and 0.354 LSB at 3 sigma, from `signoff run signoff/trip_core.toml`).
 
 ![Hysteresis loop at tt, alpha = beta = 1/2](plots/hysteresis_tt.png)
 
 ## Area
 
-The drawn core covers 6652 um² (122.5 um by 54.3 um), from signoff's trip_core.area_um2 in the CI run of
-commit 0f45f59. More than
+The drawn core covers 6651 um² (122.5 um by 54.3 um), from signoff's trip_core.area_um2 in the CI run of
+commit 3db5212. trip_leak, beside it, is three small devices and is not drawn. More than
 half of it is the bank of Metal2 tracks below the array, one track per net. The other blocks are not
 drawn yet, and the control logic is not built, so the area of the whole IP is not given here.
 
@@ -128,12 +129,12 @@ The picture is made by `make layout-plot` from the GDS that `make layout` draws.
 
 ## Limitations and open items
 
-- At ff_hot the lower trip sits up to 24 nA low (the upper up to 12 nA), from the thin-oxide gate
-  current of the ladder units on vgl (about 10 nA at 31/31) and of the feed switches. Our own rows on
-  the trip error (1 LSB), on the first trips after a supply ramp and on a wake at alpha = 1/64 with
-  half the trip as input are missed there. M1, which gave another 10 nA, is now one small device.
-- The dnl bench's bit-weight sums miss the measured code 63, by up to 1.1 LSB at ss_hot. A1's finite
-  gain at the bench's displaced N2 fits the pattern but has not been separated from settling.
+- trip_leak's replica follows vdd while the ladders' gate current does not, so at ff, 85 C and
+  1.08 V it sinks only about 0.42 of what it sinks at ff_hot, and about 10 nA stays on N1 at codes
+  63/63 (trip error 1.06 % in a review run there). After each wake its node settles over a few
+  microseconds and sinks a few nA extra from N1, towards out low.
+- The loop bench at ss_cold code 0 and the innoise bench at ss_cold reach their operating points
+  only through ngspice's transient fallback.
 - After a fast supply ramp, a pd released within about 5 us of vdd settling can see a wake hold of up
   to 8.8 us. Hold pd high for 20 us after power-up.
 - A supply step of more than about 40 mV in under 1 us during the wake hold restarts it.
