@@ -110,3 +110,8 @@ innoise at ss_cold still falls back. Its input sits inside the hysteresis at cod
 operating-point runs of its deck converged without trip_leak but not with it, even with the
 replica's drain and source on vss, so the replica's gate load on pdb tips that deck's gmin path.
 That case stays open in signoff/pending.
+
+Those runs had a clamp on trip_leak's node, gated by hold, which was later taken out (see the note on
+the ladders' gate current). In the CI run of 3db5212, without the clamp, the loop bench fell back at
+ss_cold code 0 (4 of its 8 ac runs) and innoise at ss_cold, and every other corner and code of the
+loop bench converged directly. The margins there read within 0.4 degree of the earlier runs.
