@@ -31,11 +31,12 @@ def enable(name, a, partner, y, wn=None, wp=None):
             pmos(f"P{name}D", y, "pd", m, wp),
             nmos(f"N{name}A", y, a, n, wn), nmos(f"N{name}B", n, partner, "vss", wn), nmos(f"N{name}H", n, "hold", "vss", wn),
             nmos(f"N{name}D", y, "pd", "vss", wn)]
-def rx_nor(name, a, y, keep):
+def rx_nor(name, a, y):
     top, mid = f"{name.lower()}_s", f"{name.lower()}_m"
-    # 0.6u pull-up: at 0.15u the keeper folded the operating point's gmin path (loop bench)
+    # No keeper: its loop through the second NOR folded the operating point's gmin path at some
+    # corner and code whatever its size. A high output sits a subthreshold diode drop under vdd.
     return [pmos(f"P{name}D", top, top, "vdd", 0.6, 1.0), pmos(f"P{name}A", mid, a, top, 0.6, 1.0),
-            pmos(f"P{name}K", mid, keep, "vdd", 0.15, 1.0), pmos(f"P{name}B", y, "pd", mid, 0.3, 0.5),
+            pmos(f"P{name}B", y, "pd", mid, 0.3, 0.5),
             nmos(f"N{name}A", y, a, "vss"), nmos(f"N{name}B", y, "pd", "vss")]
 def xor2(name, a, b, y):
     an, bn, pu = f"{name.lower()}_an", f"{name.lower()}_bn", f"{name.lower()}_pu"
@@ -66,7 +67,7 @@ for bus, s, d in (("a", "sa", "da"), ("b", "sb", "db")):
     for i in range(5, -1, -1):
         s_logic, d_logic = f"{s}{i}_logic", f"{d}{i}_logic"
         groups.append((f"{bus}{i} receiver", "",
-            rx_nor(f"{d.upper()}{i}", f"{bus}{i}", d_logic, s_logic) + nor2(f"{s.upper()}{i}", d_logic, "pd", s_logic, wp=0.3, lp=0.5)
+            rx_nor(f"{d.upper()}{i}", f"{bus}{i}", d_logic) + nor2(f"{s.upper()}{i}", d_logic, "pd", s_logic, wp=0.3, lp=0.5)
             + rail_nor2(f"{s.upper()}{i}R", d_logic, "pd", f"{s}{i}") + rail_nor2(f"{d.upper()}{i}R", s_logic, "pd", f"{d}{i}")))
 
 # decision

@@ -115,3 +115,28 @@ Those runs had a clamp on trip_leak's node, gated by hold, which was later taken
 the ladders' gate current). In the CI run of 3db5212, without the clamp, the loop bench fell back at
 ss_cold code 0 (4 of its 8 ac runs) and innoise at ss_cold, and every other corner and code of the
 loop bench converged directly. The margins there read within 0.4 degree of the earlier runs.
+
+## The keepers taken out
+
+The fold was still there, only moved. With the keepers lengthened to 4 um (0.15/4), ss_cold code 0
+converged and ff_hot code 31 fell back in 4 of its 8 `ac` runs instead. `op` runs of the failing deck
+with `.option gshunt` on both sides of the stall (5.8e-7 and 6.1e-7 S at ff_hot code 31, 4.1e-8 and
+4.3e-8 S at ss_cold code 0) showed the same nodes jumping each time: the a5 and b5 receivers at code
+31 and all twelve at code 0, whose input is low. The receiver's first output d is pulled up by the
+pair and, once the second NOR's output s falls, by the keeper, so the pull-up current rises steeply
+with d near the second NOR's threshold. The homotopy has no fold only while that slope stays below the
+shunt conductance at the point where d crosses the threshold, which needs a keeper weaker than the pair
+divided by the NOR's gain. A keeper that weak restores nothing.
+
+The code receivers therefore have no keeper now. A high first output then sits a subthreshold diode
+drop under vdd (the diode carries only the off NMOS's leakage), which keeps the second NOR's PMOS and
+the switch drivers' PMOS (on `vgl`) off. In power-down the output is pulled low as before. The pd
+receiver keeps its keeper, whose gate is pd itself.
+
+Runs with the keepers taken out, `signoff sim signoff/trip.toml loop --corner X --samples 0 -j 3` and
+`signoff sim signoff/trip.toml innoise --corner X --samples 0` at all five corners: every operating
+point converged by dynamic gmin stepping (no transient fallback in any log), and the margins moved by
+under 0.01 degree from the runs with the 4 um keepers (A1 worst 62.47 degrees at ff_cold code 63,
+bias reference 59.35 at ff_cold code 0). innoise read 12.05 nA at ss_cold and 21.58 nA at ff_cold.
+`signoff sim signoff/trip.toml wake --corner ss_cold` read 2.686 us and `supply --corner ff_hot`
+read 46.2 nA in power-down and 52.3 uA active.
