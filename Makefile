@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: crossings all netlists layout rules layout-plot generated test signoff check demo clean ladder-sweep
+.PHONY: plots crossings all netlists layout rules layout-plot generated test signoff check demo clean ladder-sweep
 
 all: netlists
 
@@ -68,6 +68,13 @@ check: generated netlists test rules signoff
 demo: netlists layout
 	signoff sim signoff/trip.toml hyst --corner tt --samples 0
 	$(PYTHON) measure/plot.py hysteresis build/signoff/trip.sim.hyst/spec/hyst/tt/hyst.dat build/demo/hysteresis_tt.png
+
+# datasheet plots from a whole sign-off run (RUN is its spec folder)
+RUN ?= build/signoff/trip/spec
+plots:
+	$(PYTHON) measure/plot.py hysteresis $(RUN)/hyst/tt/hyst.dat doc/plots/hysteresis_tt.png
+	$(PYTHON) measure/plot.py ladders $(RUN)/dnl/tt/dnl.dat doc/plots/ladders_dnl_tt.png
+	$(PYTHON) measure/plot.py wake $(RUN)/wake/tt/wake.dat doc/plots/wake_tt.png
 
 clean:
 	rm -rf build

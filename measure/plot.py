@@ -34,7 +34,64 @@ def hysteresis(table, png):
     print(f"wrote {png}")
 
 
-KINDS = {"hysteresis": (hysteresis, "hyst")}
+def ladders(table, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    crossings, _ = post.slow_crossings(post.Run(table))
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
+    for (name, (every, _, _)), colour in zip(post.ladder_levels(crossings).items(), ("tab:blue", "tab:orange")):
+        steps = np.diff(every)
+        dnl = steps / ((every[-1] - every[0]) / (len(every) - 1)) - 1.0
+        label = "ladder A (upper trips)" if name == "alpha" else "ladder B (lower trips)"
+        axis.step(np.arange(1, len(every)), dnl, where="mid", color=colour, label=label)
+        print(f"{name} worst DNL = {np.max(np.abs(dnl)):.4f} LSB")
+    axis.axhline(0.5, color="tab:gray", linestyle=":")
+    axis.axhline(-0.5, color="tab:gray", linestyle=":")
+    axis.set_xlabel("code")
+    axis.set_ylabel("DNL (LSB)")
+    axis.set_ylim(-0.6, 0.6)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    Path(png).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(png)
+    print(f"wrote {png}")
+
+
+def wake(table, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    run = post.Run(table)
+    rising = [(start, stop) for start, stop in run.wakes()
+              if np.interp(start, run.t, run.signal) >= np.interp(start, run.t, run.alpha) * trip.I_REF_UA]
+    if not rising:
+        raise trip.MeasureError("no wake with the input above the upper trip")
+    start, stop = rising[0]
+    window = (run.t > start - 1e-6) & (run.t < start + 6e-6)
+    time = 1e6 * (run.t[window] - start)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 3.6), dpi=110, sharex=True)
+    top.plot(time, trip.column(table, "pd")[window], color="tab:gray", label="pd")
+    top.plot(time, run.out[window], color="tab:blue", label="out")
+    top.set_ylabel("V")
+    top.legend(fontsize=8, loc="center right")
+    bottom.plot(time, 1e3 * (trip.column(table, "n2") - trip.column(table, "in"))[window], color="tab:orange")
+    bottom.set_ylabel("N2 - N1 (mV)")
+    bottom.set_xlabel("time from the release of pd (us)")
+    for axis in (top, bottom):
+        axis.grid(alpha=0.3)
+    level = np.interp(start, run.t, run.signal)
+    top.set_title(f"wake with I_IN = {level:+.2f} uA")
+    figure.tight_layout()
+    Path(png).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(png)
+    print(f"wrote {png}")
+
+
+KINDS = {"hysteresis": (hysteresis, "hyst"), "ladders": (ladders, "dnl"), "wake": (wake, "wake")}
 
 
 def main(argv):

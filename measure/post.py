@@ -226,6 +226,27 @@ def ladder_fit(levels, idle):
     return every, float(np.max(np.abs(rows @ terms - readings))) / lsb
 
 
+def ladder_levels(crossings):
+    """Each ladder's 64 fitted levels, the fit's worst residual and its readings, from the dnl crossings.
+
+    Ladder A is read at its upper trips and ladder B at its lower trips, each beside the other's code.
+    """
+    ladders = {"alpha": ({}, {}), "beta": ({}, {})}
+    for when, direction, a, b, value, _ in crossings:
+        if direction > 0:
+            ladders["alpha"][0][a], ladders["alpha"][1][a] = value, b
+        else:
+            ladders["beta"][0][b], ladders["beta"][1][b] = -value, a
+    result = {}
+    for name, (levels, idle) in ladders.items():
+        missing = [code for code in DNL_CODES if code not in levels]
+        if missing:
+            raise trip.MeasureError(f"{name}: no crossing at code {', '.join(str(code) for code in missing)}")
+        every, residual = ladder_fit(levels, idle)
+        result[name] = (every, residual, levels)
+    return result
+
+
 def slow_crossings(run):
     """Every decision against the ideal trigger with the codes in force: (time, direction, a, b, signal, error)."""
     expected = trip.ideal_edges(run.t, run.signal, run.alpha * trip.I_REF_UA, run.beta * trip.I_REF_UA, run.active)
@@ -267,19 +288,8 @@ def dnl(table, folder):
         notes.write(f"worst: the {'rise' if worst[1] > 0 else 'fall'} at {worst[0] * 1e6:.2f} us, "
                     f"a {worst[2]}, b {worst[3]}\n")
 
-    # ladder A at its upper trips, ladder B at its lower trips, each beside the other's code
-    ladders = {"alpha": ({}, {}), "beta": ({}, {})}
-    for when, direction, a, b, value, _ in crossings:
-        if direction > 0:
-            ladders["alpha"][0][a], ladders["alpha"][1][a] = value, b
-        else:
-            ladders["beta"][0][b], ladders["beta"][1][b] = -value, a
     figures = {}
-    for name, (levels, idle) in ladders.items():
-        missing = [code for code in DNL_CODES if code not in levels]
-        if missing:
-            raise trip.MeasureError(f"{name}: no crossing at code {', '.join(str(code) for code in missing)}")
-        every, residual = ladder_fit(levels, idle)
+    for name, (every, residual, levels) in ladder_levels(crossings).items():
         figures[f"{name}_lsb"] = trip.dnl(every)
         figures[f"{name}_check_lsb"] = superposed(levels)[1]
         figures[f"{name}_fit_lsb"] = residual
