@@ -395,5 +395,9 @@ one corner each. The dnl bench and the receiver change were not part of that rev
      - The loop bench's operating points fell back to the transient at tt code 0 and ss_hot code 31:
        a code receiver's keeper folded the gmin-stepping path.
      - minor
-     - The receivers' pull-up pairs are 0.6 um wide. innoise at ss_cold still falls back.
-     - loop at every corner; innoise_operating_point in signoff/pending
+     - The receivers' pull-up pairs are 0.6 um wide. innoise at ss_cold still fell back, and
+       later so did loop at ss_cold code 0. A keeper weak enough not to fold the path restores
+       nothing, so the code receivers now have none, and a high first output sits a subthreshold
+       diode drop under vdd. Every loop and innoise operating point then converged by gmin
+       stepping at all five corners (signoff sim runs, note on the loop operating point).
+     - loop and innoise at every corner (signoff prints no transient-fallback note)
