@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: crossings all netlists layout rules layout-plot generated test signoff check demo clean ladder-sweep
+.PHONY: crossings all netlists layout rules layout-plot generated test signoff check demo clean ladder-sweep flow
 
 all: netlists
 
@@ -71,6 +71,10 @@ demo: netlists layout
 
 clean:
 	rm -rf build
+
+# trip_ctrl through the stock OpenROAD flow, as the signoff bench flow runs it
+flow:
+	flow/run.sh
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: netlists layout
