@@ -14,17 +14,17 @@ Rows missed here are mended in the design or listed in signoff/pending.
 
 | Crossing | Row | Limit | Worst | Unit | Status |
 |---|---|---|---|---|---|
-| ss_cold_hv | Active supply current | at most 80 | 43.986 | uA | met on the schematic |
-| ss_cold_hv | Power-down current from vdd and iref | at most 100 | 0.75495 | nA | met on the schematic |
+| ss_cold_hv | Active supply current | at most 80 | 43.987 | uA | met on the schematic |
+| ss_cold_hv | Power-down current from vdd and iref | at most 100 | 0.69847 | nA | met on the schematic |
 | ss_cold_hv | Output resistance of the bench's I_REF source | at least 0.5 | 2.0808 | Gohm | met on the schematic |
-| ff_hot_lv | Active supply current | at most 80 | 51.197 | uA | met on the schematic |
-| ff_hot_lv | Power-down current from vdd and iref | at most 100 | 36.765 | nA | met on the schematic |
+| ff_hot_lv | Active supply current | at most 80 | 51.203 | uA | met on the schematic |
+| ff_hot_lv | Power-down current from vdd and iref | at most 100 | 34.788 | nA | met on the schematic |
 | ff_hot_lv | Output resistance of the bench's I_REF source | at least 0.5 | 1.5473 | Gohm | met on the schematic |
-| ss_bcs | Active supply current | at most 80 | 47.095 | uA | met on the schematic |
-| ss_bcs | Power-down current from vdd and iref | at most 100 | 3.8629 | nA | met on the schematic |
+| ss_bcs | Active supply current | at most 80 | 47.096 | uA | met on the schematic |
+| ss_bcs | Power-down current from vdd and iref | at most 100 | 3.7659 | nA | met on the schematic |
 | ss_bcs | Output resistance of the bench's I_REF source | at least 0.5 | 1.5011 | Gohm | met on the schematic |
-| ff_wcs | Active supply current | at most 80 | 53.072 | uA | met on the schematic |
-| ff_wcs | Power-down current from vdd and iref | at most 100 | 5.0742 | nA | met on the schematic |
+| ff_wcs | Active supply current | at most 80 | 53.076 | uA | met on the schematic |
+| ff_wcs | Power-down current from vdd and iref | at most 100 | 4.8823 | nA | met on the schematic |
 | ff_wcs | Output resistance of the bench's I_REF source | at least 0.5 | 2.8697 | Gohm | met on the schematic |
 
 Runs: `signoff sim crossings/trip_crossings.toml supply --corner ss_cold_hv --samples 0`; `signoff sim crossings/trip_crossings.toml supply --corner ff_hot_lv --samples 0`; `signoff sim crossings/trip_crossings.toml supply --corner ss_bcs --samples 0`; `signoff sim crossings/trip_crossings.toml supply --corner ff_wcs --samples 0`
@@ -33,14 +33,14 @@ Runs: `signoff sim crossings/trip_crossings.toml supply --corner ss_cold_hv --sa
 
 | Crossing | Row | Limit | Worst | Unit | Status |
 |---|---|---|---|---|---|
-| ss_cold_hv | Release from power-down to a correct first decision, worst of four input levels | at most 5 | 2.6416 | us | met on the schematic |
-| ss_cold_hv | Release with the input held at 0.9 of a trip, codes 31 and 63, output must stay low | at most 5 | 2.4812 | us | met on the schematic |
-| ff_hot_lv | Release from power-down to a correct first decision, worst of four input levels | at most 5 | 2.3128 | us | met on the schematic |
-| ff_hot_lv | Release with the input held at 0.9 of a trip, codes 31 and 63, output must stay low | at most 5 | 2.985 | us | met on the schematic |
-| ss_bcs | Release from power-down to a correct first decision, worst of four input levels | at most 5 | 2.4003 | us | met on the schematic |
-| ss_bcs | Release with the input held at 0.9 of a trip, codes 31 and 63, output must stay low | at most 5 | 2.871 | us | met on the schematic |
-| ff_wcs | Release from power-down to a correct first decision, worst of four input levels | at most 5 | 2.2319 | us | met on the schematic |
-| ff_wcs | Release with the input held at 0.9 of a trip, codes 31 and 63, output must stay low | at most 5 | 2.334 | us | met on the schematic |
+| ss_cold_hv | Release from power-down to a correct first decision, worst of four input levels | at most 5 | 2.6418 | us | met on the schematic |
+| ss_cold_hv | Release with the input held at 0.9 of a trip, codes 31 and 63, output must stay low | at most 5 | 2.4965 | us | met on the schematic |
+| ff_hot_lv | Release from power-down to a correct first decision, worst of four input levels | at most 5 | 2.3092 | us | met on the schematic |
+| ff_hot_lv | Release with the input held at 0.9 of a trip, codes 31 and 63, output must stay low | at most 5 | 2.9447 | us | met on the schematic |
+| ss_bcs | Release from power-down to a correct first decision, worst of four input levels | at most 5 | 2.4196 | us | met on the schematic |
+| ss_bcs | Release with the input held at 0.9 of a trip, codes 31 and 63, output must stay low | at most 5 | 2.9146 | us | met on the schematic |
+| ff_wcs | Release from power-down to a correct first decision, worst of four input levels | at most 5 | 2.2321 | us | met on the schematic |
+| ff_wcs | Release with the input held at 0.9 of a trip, codes 31 and 63, output must stay low | at most 5 | 2.3207 | us | met on the schematic |
 
 Runs: `signoff sim crossings/trip_crossings.toml wake --corner ss_cold_hv --samples 0`; `signoff sim crossings/trip_crossings.toml wake --corner ff_hot_lv --samples 0`; `signoff sim crossings/trip_crossings.toml wake --corner ss_bcs --samples 0`; `signoff sim crossings/trip_crossings.toml wake --corner ff_wcs --samples 0`
 
@@ -48,22 +48,22 @@ Runs: `signoff sim crossings/trip_crossings.toml wake --corner ss_cold_hv --samp
 
 | Crossing | Row | Limit | Worst | Unit | Status |
 |---|---|---|---|---|---|
-| ss_cold_hv | Phase margin of A1's loop with M1, C_f, the photodiode and both ladders | at least 50 | 71.432 | deg | met on the schematic |
-| ss_cold_hv | Phase margin of the V_BIAS buffer with the dump lines as load | at least 50 | 94.122 | deg | met on the schematic |
+| ss_cold_hv | Phase margin of A1's loop with M1, C_f, the photodiode and both ladders | at least 50 | 71.559 | deg | met on the schematic |
+| ss_cold_hv | Phase margin of the V_BIAS buffer with the dump lines as load | at least 50 | 94.104 | deg | met on the schematic |
 | ss_cold_hv | Phase margin of trip_bias's loop that holds the reference drain at V_BIAS | at least 50 | 64.864 | deg | met on the schematic |
-| ss_cold_hv | Phase margin of trip_bias's loop that holds ladder B's copy drain at the reference's | at least 50 | 67.779 | deg | met on the schematic |
-| ff_hot_lv | Phase margin of A1's loop with M1, C_f, the photodiode and both ladders | at least 50 | 66.716 | deg | met on the schematic |
-| ff_hot_lv | Phase margin of the V_BIAS buffer with the dump lines as load | at least 50 | 74.823 | deg | met on the schematic |
-| ff_hot_lv | Phase margin of trip_bias's loop that holds the reference drain at V_BIAS | at least 50 | 65.043 | deg | met on the schematic |
-| ff_hot_lv | Phase margin of trip_bias's loop that holds ladder B's copy drain at the reference's | at least 50 | 67.273 | deg | met on the schematic |
-| ss_bcs | Phase margin of A1's loop with M1, C_f, the photodiode and both ladders | at least 50 | 71.54 | deg | met on the schematic |
-| ss_bcs | Phase margin of the V_BIAS buffer with the dump lines as load | at least 50 | 76.15 | deg | met on the schematic |
-| ss_bcs | Phase margin of trip_bias's loop that holds the reference drain at V_BIAS | at least 50 | 65.063 | deg | met on the schematic |
-| ss_bcs | Phase margin of trip_bias's loop that holds ladder B's copy drain at the reference's | at least 50 | 70.302 | deg | met on the schematic |
-| ff_wcs | Phase margin of A1's loop with M1, C_f, the photodiode and both ladders | at least 50 | 73.399 | deg | met on the schematic |
-| ff_wcs | Phase margin of the V_BIAS buffer with the dump lines as load | at least 50 | 93.796 | deg | met on the schematic |
-| ff_wcs | Phase margin of trip_bias's loop that holds the reference drain at V_BIAS | at least 50 | 65.022 | deg | met on the schematic |
-| ff_wcs | Phase margin of trip_bias's loop that holds ladder B's copy drain at the reference's | at least 50 | 66.691 | deg | met on the schematic |
+| ss_cold_hv | Phase margin of trip_bias's loop that holds ladder B's copy drain at the reference's | at least 50 | 67.781 | deg | met on the schematic |
+| ff_hot_lv | Phase margin of A1's loop with M1, C_f, the photodiode and both ladders | at least 50 | 69.6 | deg | met on the schematic |
+| ff_hot_lv | Phase margin of the V_BIAS buffer with the dump lines as load | at least 50 | 74.795 | deg | met on the schematic |
+| ff_hot_lv | Phase margin of trip_bias's loop that holds the reference drain at V_BIAS | at least 50 | 65.046 | deg | met on the schematic |
+| ff_hot_lv | Phase margin of trip_bias's loop that holds ladder B's copy drain at the reference's | at least 50 | 67.269 | deg | met on the schematic |
+| ss_bcs | Phase margin of A1's loop with M1, C_f, the photodiode and both ladders | at least 50 | 73.943 | deg | met on the schematic |
+| ss_bcs | Phase margin of the V_BIAS buffer with the dump lines as load | at least 50 | 76.096 | deg | met on the schematic |
+| ss_bcs | Phase margin of trip_bias's loop that holds the reference drain at V_BIAS | at least 50 | 65.066 | deg | met on the schematic |
+| ss_bcs | Phase margin of trip_bias's loop that holds ladder B's copy drain at the reference's | at least 50 | 70.305 | deg | met on the schematic |
+| ff_wcs | Phase margin of A1's loop with M1, C_f, the photodiode and both ladders | at least 50 | 71.498 | deg | met on the schematic |
+| ff_wcs | Phase margin of the V_BIAS buffer with the dump lines as load | at least 50 | 93.781 | deg | met on the schematic |
+| ff_wcs | Phase margin of trip_bias's loop that holds the reference drain at V_BIAS | at least 50 | 65.023 | deg | met on the schematic |
+| ff_wcs | Phase margin of trip_bias's loop that holds ladder B's copy drain at the reference's | at least 50 | 66.689 | deg | met on the schematic |
 
 Runs: `signoff sim crossings/trip_crossings.toml loop --corner ss_cold_hv --samples 0`; `signoff sim crossings/trip_crossings.toml loop --corner ff_hot_lv --samples 0`; `signoff sim crossings/trip_crossings.toml loop --corner ss_bcs --samples 0`; `signoff sim crossings/trip_crossings.toml loop --corner ff_wcs --samples 0`
 
@@ -71,14 +71,14 @@ Runs: `signoff sim crossings/trip_crossings.toml loop --corner ss_cold_hv --samp
 
 | Crossing | Row | Limit | Worst | Unit | Status |
 |---|---|---|---|---|---|
-| ss_cold_hv | DC hysteresis width minus its ideal (alpha + beta) I_REF | at least -3, at most 3 | 0.21948 | % of I_REF | met on the schematic |
+| ss_cold_hv | DC hysteresis width minus its ideal (alpha + beta) I_REF | at least -3, at most 3 | 0.21949 | % of I_REF | met on the schematic |
 | ss_cold_hv | V_DS of ladder A's feed sink while the ladder is active | at least 100 | 239.95 | mV | met on the schematic |
-| ff_hot_lv | DC hysteresis width minus its ideal (alpha + beta) I_REF | at least -3, at most 3 | 0.29333 | % of I_REF | met on the schematic |
-| ff_hot_lv | V_DS of ladder A's feed sink while the ladder is active | at least 100 | 201.44 | mV | met on the schematic |
-| ss_bcs | DC hysteresis width minus its ideal (alpha + beta) I_REF | at least -3, at most 3 | 0.16918 | % of I_REF | met on the schematic |
+| ff_hot_lv | DC hysteresis width minus its ideal (alpha + beta) I_REF | at least -3, at most 3 | 0.29336 | % of I_REF | met on the schematic |
+| ff_hot_lv | V_DS of ladder A's feed sink while the ladder is active | at least 100 | 201.43 | mV | met on the schematic |
+| ss_bcs | DC hysteresis width minus its ideal (alpha + beta) I_REF | at least -3, at most 3 | 0.1692 | % of I_REF | met on the schematic |
 | ss_bcs | V_DS of ladder A's feed sink while the ladder is active | at least 100 | 167.4 | mV | met on the schematic |
-| ff_wcs | DC hysteresis width minus its ideal (alpha + beta) I_REF | at least -3, at most 3 | 0.43506 | % of I_REF | met on the schematic |
-| ff_wcs | V_DS of ladder A's feed sink while the ladder is active | at least 100 | 278.29 | mV | met on the schematic |
+| ff_wcs | DC hysteresis width minus its ideal (alpha + beta) I_REF | at least -3, at most 3 | 0.43507 | % of I_REF | met on the schematic |
+| ff_wcs | V_DS of ladder A's feed sink while the ladder is active | at least 100 | 278.28 | mV | met on the schematic |
 
 Runs: `signoff sim crossings/trip_crossings.toml hyst --corner ss_cold_hv --samples 0`; `signoff sim crossings/trip_crossings.toml hyst --corner ff_hot_lv --samples 0`; `signoff sim crossings/trip_crossings.toml hyst --corner ss_bcs --samples 0`; `signoff sim crossings/trip_crossings.toml hyst --corner ff_wcs --samples 0`
 
