@@ -74,6 +74,51 @@ so supply steps in normal operation do not touch it. After a fast ramp its diode
 slowly, and a pd released within about 5 us of vdd settling can see a wake hold of up to 8.8 us
 (a block run of the timer alone). Hold pd high for 20 us after vdd has settled.
 
+## Control logic
+
+trip_ctrl is the trigger's control logic, synthesisable SystemVerilog (rtl/trip_ctrl.sv) for the
+kit's standard cells on the digital supply of 1.08 to 1.32 V, clocked at 10 MHz. It keeps the two
+codes, changes them only under a power-down pulse, sequences power-down from a host enable,
+synchronises `out`, and has a production test mode. Its flip-flops sit on their own supply, because
+on the analog vdd their leakage alone would exceed the power-down limit.
+
+| Pin | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 10 MHz clock |
+| rst_n | in | 1 | reset, asserted low at once and released on a clock edge |
+| write | in | 1 | host write strobe, one clock cycle |
+| address | in | 2 | register address |
+| write_data | in | 8 | host write data |
+| read_data | out | 8 | the addressed register |
+| strobe | in | 1 | tester strobe, synchronised inside |
+| trip_out | in | 1 | `out` of the trigger, synchronised by two flip-flops |
+| pd | out | 1 | power-down of the trigger, high in reset |
+| a, b | out | 6 each | applied codes of ladders A and B |
+| ready | out | 1 | the trigger has been awake for the wake time with the applied codes |
+| decision | out | 1 | `out`, synchronised |
+
+| Address | Register | Bits | Access | Reset |
+|---|---|---|---|---|
+| 0 | CONTROL | 0 ENABLE, 1 TEST, 2 TEST_LADDER (0 = A, 1 = B) | read/write | 0 |
+| 1 | ALPHA | 5:0 code a | read/write (reads the applied code) | 31 |
+| 2 | BETA | 5:0 code b | read/write (reads the applied code) | 31 |
+| 3 | STATUS | 0 READY, 1 DECISION, 2 TEST_RESULT | read only | 0 |
+
+After reset pd is high and both codes are 31 (α = β = 1/2). Setting ENABLE releases pd, and READY
+rises WAKE_CYCLES later (60 cycles, 6 us, above the 5 us wake of the trigger). Clearing ENABLE raises
+pd at once and clears READY.
+
+A write to ALPHA or BETA while enabled raises pd for PD_PULSE_CYCLES (10 cycles, 1 us), applies the
+new code half-way through the pulse, so never on an edge of pd, then releases pd and holds READY low
+for the wake time. A write while disabled applies the code at once, since pd is already high. The
+codes at the trigger therefore never change while it runs. The host should wait for READY before it
+reads DECISION.
+
+In test mode (TEST and ENABLE set) every rising edge of `strobe` steps the code of the ladder that
+TEST_LADDER names by one, through the same pd pulse, and STATUS.TEST_RESULT takes the decision as
+READY rises again. A tester holds a known input current and reads the code at which the decision
+flips, which measures that ladder's trip point code by code.
+
 ## Characteristics
 
 Worst value at each corner from `signoff run signoff/trip.toml` as run by `.ci/run` in a fresh clone
