@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: crossings all netlists layout rules layout-plot generated test signoff check demo clean ladder-sweep
+.PHONY: crossings all netlists layout rules layout-plot generated test signoff check demo clean ladder-sweep rtl
 
 all: netlists
 
@@ -54,6 +54,10 @@ generated:
 	@cmp -s build/generated/dnl.sp benches/dnl.sp || { echo "benches/dnl.sp differs from benches/dnl_deck.py's output"; exit 1; }
 	@for f in trip_mocd.sch trip_mocd.sym trip_core.sch trip_core.sym trip_steer.sch trip_steer.sym; do \
 	  cmp -s build/generated/$$f xschem/$$f || { echo "xschem/$$f differs from its script's output"; exit 1; }; done
+
+# logic testbench and reset test in Icarus, as the rtl bench runs them
+rtl:
+	sh tb/rtl.sh
 
 test:
 	$(PYTHON) -m pytest -q tests
