@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: crossings all netlists layout rules layout-plot generated test signoff check demo clean ladder-sweep rtl
+.PHONY: crossings all netlists layout rules layout-plot generated test signoff check demo clean ladder-sweep rtl cosim
 
 all: netlists
 
@@ -59,10 +59,17 @@ generated:
 rtl:
 	sh tb/rtl.sh
 
+# Icarus image of trip_ctrl and its host for the cosim bench (d_cosim)
+cosim: build/cosim/trip_cosim.vvp
+
+build/cosim/trip_cosim.vvp: rtl/trip_ctrl.sv tb/trip_cosim.sv
+	@mkdir -p build/cosim
+	iverilog -g2012 -Wall -s trip_cosim -o $@ $^
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout cosim
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: generated netlists test rules signoff

@@ -17,6 +17,12 @@ DNL_CODES = [0, 1, 2, 4, 8, 16, 32, 31, 63]
 # crossing, however far off, and a turn at a park is not.
 CROSSING_UA = 1.0
 LEAD_US = 0.5
+# The cosim host enables at the reset codes, then writes alpha 15 and beta 23 under one pd pulse.
+COSIM_WAKES = ("enable", "code writes")
+COSIM_CODES = (15, 23)
+CODE_SETTLE_US = 0.05  # 2 kohm into the code pins, and 2 ns edges
+PD_FORCE_US = 0.5
+DECISION_DELAY_US = (0.05, 0.35)
 
 
 def load(folder, bench):
@@ -352,8 +358,92 @@ def startup(table, folder):
     figure("trip_err_lsb", error)
 
 
+def matched_pairs(first, second, earliest, latest):
+    """Edges of first with no edge of the same direction in second between earliest and latest
+    seconds later, plus the edges of second that answer none of first."""
+    used = [False] * len(second)
+    missing = 0
+    for when, direction in first:
+        for k, (other, other_direction) in enumerate(second):
+            if not used[k] and other_direction == direction and when + earliest <= other <= when + latest:
+                used[k] = True
+                break
+        else:
+            missing += 1
+    return missing + used.count(False)
+
+
+def cosim(table, folder):
+    run = Run(table)
+    lsb = trip.I_REF_UA / 2 ** trip.CODE_BITS
+    spans = run.wakes()
+    if len(spans) != len(COSIM_WAKES):
+        raise trip.MeasureError(f"expected {len(COSIM_WAKES)} wakes ({', '.join(COSIM_WAKES)}), found {len(spans)}")
+
+    # codes in force after the last write, and no code change while awake
+    k = np.searchsorted(run.t, spans[-1][0] + CODE_SETTLE_US * 1e-6)
+    if k >= len(run.t) or (run.a_code[k], run.b_code[k]) != COSIM_CODES:
+        found = (int(run.a_code[k]), int(run.b_code[k])) if k < len(run.t) else "none"
+        raise trip.MeasureError(f"codes at the last release are {found}, expected {COSIM_CODES}")
+    changes = 0
+    for start, stop in spans:
+        inside = (run.t > start + CODE_SETTLE_US * 1e-6) & (run.t < stop - CODE_SETTLE_US * 1e-6)
+        changes += int(np.count_nonzero(np.diff(run.a_code[inside]))) + int(np.count_nonzero(np.diff(run.b_code[inside])))
+
+    # pd must take a high out low; that fall is expected and not a decision
+    awake_edges = list(run.edges)
+    wrong = 0
+    pd = trip.column(table, "pd")
+    for rise in trip.crossings(run.t, pd, 0.5 * run.dvdd, +1):
+        if np.interp(rise, run.t, run.out) < 0.5 * run.vdd:
+            continue
+        forced = [edge for edge in awake_edges if edge[1] < 0 and rise <= edge[0] <= rise + PD_FORCE_US * 1e-6]
+        if forced:
+            awake_edges.remove(forced[0])
+        else:
+            wrong += 1
+    expected = trip.ideal_edges(run.t, run.signal, run.alpha * trip.I_REF_UA, run.beta * trip.I_REF_UA, run.active)
+    wrong += trip.wrong_edges(awake_edges, expected, run.t, run.signal, 0.1 * trip.I_REF_UA)
+
+    # trip_ctrl's decision follows out two to three clock edges later
+    decision = trip.logic_edges(run.t, trip.column(table, "decision"), run.dvdd)
+    wrong += matched_pairs(run.edges, decision, *(1e-6 * delay for delay in DECISION_DELAY_US))
+
+    # first trips with the new codes; one that never comes counts as the whole range
+    start = spans[-1][0]
+    alpha, beta = trip.fraction(COSIM_CODES[0]), trip.fraction(COSIM_CODES[1])
+    rises = [when for when, direction in run.edges if direction > 0 and when > start]
+    falls = [when for when, direction in run.edges if direction < 0 and rises and when > rises[0]]
+    upper = float(np.interp(rises[0], run.t, run.signal)) if rises else np.inf
+    lower = float(np.interp(falls[0], run.t, run.signal)) if falls else -np.inf
+    error = max(min(abs(upper - alpha * trip.I_REF_UA) / lsb, 64.0), min(abs(lower + beta * trip.I_REF_UA) / lsb, 64.0))
+
+    # wake hold after each release: from pd falling to hold falling
+    hold = trip.column(table, "hold")
+    ihold = trip.column(table, "ihold")
+    holds = []
+    with open(Path(folder) / "cosim_cases.txt", "w") as notes:
+        for name, (begin, stop) in zip(COSIM_WAKES, spans):
+            ends = trip.crossings(run.t, hold, 0.5 * run.vdd, -1)
+            ends = ends[(ends > begin) & (ends < stop)]
+            if len(ends) == 0:
+                raise trip.MeasureError(f"the wake hold never ends after the release at {begin * 1e6:.2f} us")
+            holds.append(float(ends[0] - begin))
+            before = float(np.interp(begin, run.t, ihold))
+            notes.write(f"{name}: pd falls at {begin * 1e6:.2f} us with ihold at {1000 * before:.1f} mV, "
+                        f"hold ends {holds[-1] * 1e6:.2f} us later\n")
+        notes.write(f"trips after the writes: {upper:+.4f} and {lower:+.4f} uA against "
+                    f"{alpha * trip.I_REF_UA:+.4f} and {-beta * trip.I_REF_UA:+.4f} uA\n")
+
+    figure("trip_err_lsb", error)
+    figure("wrong_edges", wrong)
+    figure("awake_code_changes", changes)
+    figure("hold_after_enable_us", 1e6 * holds[0])
+    figure("hold_after_pulse_us", 1e6 * min(holds[1:]))
+
+
 BENCHES = {"func": func, "startup": startup, "hyst": hyst, "sine20k": sine20k, "wake": wake,
-           "supply": supply, "dnl": dnl, "loop": loop, "noisy": noisy}
+           "supply": supply, "dnl": dnl, "loop": loop, "noisy": noisy, "cosim": cosim}
 
 
 def main(argv):

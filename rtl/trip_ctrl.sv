@@ -1,4 +1,4 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 
 // Control logic of the trigger, on its own digital supply. The host writes the two codes and an
 // enable, and we only ever change a code while trip_top is powered down: a write while enabled

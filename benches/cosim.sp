@@ -1,0 +1,64 @@
+* cosim: trip_ctrl in Icarus (d_cosim) beside the transistor trip_top; enable, alpha 15 and beta 23 under one pd pulse, slow crossings of the new trips
+.include spice/trip_top.spice
+.include benches/fixture.spice
+.param dvdd={2.4-vdd}
+
+* supplies: the IP, the bench's own reference, the control logic's
+vsupply vdd 0 {vdd}
+vbench vddb 0 {vdd}
+vdigital dvdd 0 {dvdd}
+
+* I_REF and photodiode (sig in uA)
+* Before the code writes the input trips the reset codes (31) and comes back to 0.1 uA, inside the
+* hysteresis, so the pd pulse must take out low. The writes raise pd from 6.9 to 8.1 us. The input
+* then crosses the new upper trip (0.25 uA) and lower trip (-0.375 uA) at 10 nA/us, more than 5 us
+* after pd falls.
+xiref vddb 0 irefb iref_source
+viref irefb iref 0
+vsig sig 0 pwl(0 0 2.8u 0 5.6u 0.6 6.2u 0.1 11u 0.1 12u 0.23 16u 0.27 17.5u -0.355 21.5u -0.395 22u 0)
+xpd in 0 sig photodiode
+
+* clock of 10 MHz on the digital supply
+* A triangle has two breakpoints a period where a pulse has four, and ngspice cuts its step at each;
+* the bridge still turns it into one clean edge a half period, at half the supply.
+vclock clk 0 pwl(0 0 50n {dvdd} 100n 0) r=0
+
+* control logic: the host sequence and trip_ctrl, compiled by make cosim
+* A bridge with a band between its thresholds gives an unknown state on every clock edge, which
+* Icarus takes as a second rising edge, so both thresholds sit at half the digital supply.
+atologic [clk out] [clk_d out_d] to_logic
+.model to_logic adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd}
+ahost [clk_d out_d] [pd_d a5_d a4_d a3_d a2_d a1_d a0_d b5_d b4_d b3_d b2_d b1_d b0_d ready_d decision_d] host
+.model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/trip_cosim.vvp"]
+atoanalog [pd_d a5_d a4_d a3_d a2_d a1_d a0_d b5_d b4_d b3_d b2_d b1_d b0_d ready_d decision_d]
++ [pdd a5d a4d a3d a2d a1d a0d b5d b4d b3d b2d b1d b0d ready decision] to_analog
+.model to_analog dac_bridge out_low=0 out_high={dvdd} t_rise=2n t_fall=2n
+
+* pd and codes reach trip_top through 2 kohm
+rpd pdd pd 2k
+ra5 a5d a5 2k
+ra4 a4d a4 2k
+ra3 a3d a3 2k
+ra2 a2d a2 2k
+ra1 a1d a1 2k
+ra0 a0d a0 2k
+rb5 b5d b5 2k
+rb4 b4d b4 2k
+rb3 b3d b3 2k
+rb2 b2d b2 2k
+rb1 b1d b1 2k
+rb0 b0d b0 2k
+
+xdut vdd 0 iref in pd a5 a4 a3 a2 a1 a0 b5 b4 b3 b2 b1 b0 out trip_top
+xload dvdd 0 out logic_load
+
+.control
+save v(sig) v(out) v(pd) v(vdd) v(dvdd) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
++ v(ready) v(decision) v(xdut.xsplit.hold) v(xdut.xsplit.ihold)
+tran 20n 22.5u 0 100n
+set wr_singlescale
+set wr_vecnames
+wrdata cosim.dat v(sig) v(out) v(pd) v(vdd) v(dvdd) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
++ v(ready) v(decision) v(xdut.xsplit.hold) v(xdut.xsplit.ihold)
+.endc
+.end

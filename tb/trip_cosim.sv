@@ -1,0 +1,72 @@
+`timescale 1ns / 1ns
+
+// trip_ctrl with a short host sequence, for the whole-circuit run in ngspice (d_cosim)
+module trip_cosim #(
+    parameter int WRITE_CYCLE = 68,
+    parameter logic [5:0] NEW_ALPHA = 6'd15,
+    parameter logic [5:0] NEW_BETA = 6'd23
+) (
+    input  logic       clk,
+    input  logic       trip_out,
+    output logic       pd,
+    output logic [5:0] a,
+    output logic [5:0] b,
+    output logic       ready,
+    output logic       decision
+);
+
+  logic rst_n;
+  logic write = 1'b0;
+  logic [1:0] address = 2'd0;
+  logic [7:0] write_data = 8'd0;
+  logic [7:0] read_data;
+
+  trip_ctrl control (
+      .clk(clk),
+      .rst_n(rst_n),
+      .write(write),
+      .address(address),
+      .write_data(write_data),
+      .read_data(read_data),
+      .strobe(1'b0),
+      .trip_out(trip_out),
+      .pd(pd),
+      .a(a),
+      .b(b),
+      .ready(ready),
+      .decision(decision)
+  );
+
+  int cycle = 0;
+  always @(posedge clk) cycle <= cycle + 1;
+
+  task automatic write_register(input logic [1:0] where, input logic [7:0] data);
+    @(negedge clk);
+    write = 1'b1;
+    address = where;
+    write_data = data;
+    @(negedge clk);
+    write = 1'b0;
+  endtask
+
+  task automatic wait_cycle(input int target);
+    while (cycle < target) @(negedge clk);
+  endtask
+
+  // Host: reset, enable at codes 31, then alpha and beta written back to back, so the second write
+  // restarts the pd pulse of the first
+  // rst_n falls at time 0, so trip_ctrl is reset before the operating point and trip_top starts
+  // powered down.
+  initial begin
+    rst_n = 1'b0;
+    wait_cycle(3);
+    rst_n = 1'b1;
+    wait_cycle(5);
+    write_register(2'd0, 8'h01);
+    wait_cycle(WRITE_CYCLE);
+    if (!ready) $display("trip_cosim: not ready before the code writes");
+    write_register(2'd1, {2'b00, NEW_ALPHA});
+    write_register(2'd2, {2'b00, NEW_BETA});
+  end
+
+endmodule
