@@ -9,13 +9,12 @@ vbench vddb 0 {vdd}
 vdigital dvdd 0 {dvdd}
 
 * I_REF and photodiode (sig in uA)
-* Before the code writes the input trips the reset codes (31) and comes back to 0.1 uA, inside the
-* hysteresis, so the pd pulse must take out low. The writes raise pd from 6.9 to 8.1 us. The input
-* then crosses the new upper trip (0.25 uA) and lower trip (-0.375 uA) at 10 nA/us, more than 5 us
-* after pd falls.
+* The input starts at 0 and sits at 0.1 uA from 2 us, while the host enables at codes 31 and then
+* writes alpha and beta, which raise pd from about 4.1 to 5.3 us. It then crosses the new upper
+* trip (0.25 uA) and lower trip (-0.375 uA) at 10 nA/us, more than 5 us after pd falls.
 xiref vddb 0 irefb iref_source
 viref irefb iref 0
-vsig sig 0 pwl(0 0 2.8u 0 5.6u 0.6 6.2u 0.1 11u 0.1 12u 0.23 16u 0.27 17.5u -0.355 21.5u -0.395 22u 0)
+vsig sig 0 pwl(0 0 1u 0 2u 0.1 8.5u 0.1 9.5u 0.23 13.5u 0.27 15u -0.355 19u -0.395 19.5u 0)
 xpd in 0 sig photodiode
 
 * clock of 10 MHz on the digital supply
@@ -28,9 +27,11 @@ vclock clk 0 pwl(0 0 50n {dvdd} 100n 0) r=0
 * Icarus takes as a second rising edge, so both thresholds sit at half the digital supply.
 atologic [clk out] [clk_d out_d] to_logic
 .model to_logic adc_bridge in_low={0.5*dvdd} in_high={0.5*dvdd}
-ahost [clk_d out_d] [pd_d a5_d a4_d a3_d a2_d a1_d a0_d b5_d b4_d b3_d b2_d b1_d b0_d ready_d decision_d] host
+* The host sends pd and the codes inverted, and the bridge inverts them back: digital nodes hold 0
+* through the operating point, which then reads as pd high.
+ahost [clk_d out_d] [pd_n a5_n a4_n a3_n a2_n a1_n a0_n b5_n b4_n b3_n b2_n b1_n b0_n ready_d decision_d] host
 .model host d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/trip_cosim.vvp"]
-atoanalog [pd_d a5_d a4_d a3_d a2_d a1_d a0_d b5_d b4_d b3_d b2_d b1_d b0_d ready_d decision_d]
+atoanalog [~pd_n ~a5_n ~a4_n ~a3_n ~a2_n ~a1_n ~a0_n ~b5_n ~b4_n ~b3_n ~b2_n ~b1_n ~b0_n ready_d decision_d]
 + [pdd a5d a4d a3d a2d a1d a0d b5d b4d b3d b2d b1d b0d ready decision] to_analog
 .model to_analog dac_bridge out_low=0 out_high={dvdd} t_rise=2n t_fall=2n
 
@@ -55,7 +56,7 @@ xload dvdd 0 out logic_load
 .control
 save v(sig) v(out) v(pd) v(vdd) v(dvdd) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)
 + v(ready) v(decision) v(xdut.xsplit.hold) v(xdut.xsplit.ihold)
-tran 20n 22.5u 0 100n
+tran 20n 20u 0 100n
 set wr_singlescale
 set wr_vecnames
 wrdata cosim.dat v(sig) v(out) v(pd) v(vdd) v(dvdd) v(a5) v(a4) v(a3) v(a2) v(a1) v(a0) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0)

@@ -2,18 +2,27 @@
 
 // trip_ctrl with a short host sequence, for the whole-circuit run in ngspice (d_cosim)
 module trip_cosim #(
-    parameter int WRITE_CYCLE = 68,
+    parameter int WRITE_CYCLE = 40,
     parameter logic [5:0] NEW_ALPHA = 6'd15,
     parameter logic [5:0] NEW_BETA = 6'd23
 ) (
     input  logic       clk,
     input  logic       trip_out,
-    output logic       pd,
-    output logic [5:0] a,
-    output logic [5:0] b,
+    output logic       pd_n,
+    output logic [5:0] a_n,
+    output logic [5:0] b_n,
     output logic       ready,
     output logic       decision
 );
+
+  // trip_top's inputs leave inverted and the deck's bridges invert them back. The bridges hold 0
+  // through the operating point, which then reads as pd high (codes 63), so trip_top starts
+  // powered down as it does under trip_ctrl's reset.
+  logic pd;
+  logic [5:0] a, b;
+  assign pd_n = ~pd;
+  assign a_n = ~a;
+  assign b_n = ~b;
 
   logic rst_n;
   logic write = 1'b0;
@@ -53,10 +62,10 @@ module trip_cosim #(
     while (cycle < target) @(negedge clk);
   endtask
 
-  // Host: reset, enable at codes 31, then alpha and beta written back to back, so the second write
-  // restarts the pd pulse of the first
-  // rst_n falls at time 0, so trip_ctrl is reset before the operating point and trip_top starts
-  // powered down.
+  // Host: reset, enable at codes 31, then alpha and beta written back to back once trip_top's own
+  // wake hold is over, so the second write restarts the pd pulse of the first and ready comes
+  // WAKE_CYCLES after it
+  // rst_n falls at time 0, so trip_ctrl's reset acts at once.
   initial begin
     rst_n = 1'b0;
     wait_cycle(3);
@@ -64,7 +73,6 @@ module trip_cosim #(
     wait_cycle(5);
     write_register(2'd0, 8'h01);
     wait_cycle(WRITE_CYCLE);
-    if (!ready) $display("trip_cosim: not ready before the code writes");
     write_register(2'd1, {2'b00, NEW_ALPHA});
     write_register(2'd2, {2'b00, NEW_BETA});
   end

@@ -40,6 +40,13 @@ def test_worst_trip_error(case, tmp_path):
     assert figures["wrong_edges"] == 0
 
 
+def test_out_taken_low_by_pd(tmp_path):
+    result, figures = post("cosim_forced.dat", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["wrong_edges"] == 0
+    assert figures["trip_err_lsb"] < 0.05
+
+
 def test_out_not_taken_low_by_pd(tmp_path):
     result, figures = post("cosim_not_forced.dat", tmp_path)
     assert result.returncode == 0, result.stderr
@@ -51,7 +58,7 @@ def test_out_not_taken_low_by_pd(tmp_path):
 def test_decision_that_never_follows(tmp_path):
     result, figures = post("cosim_no_decision.dat", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures["wrong_edges"] == 4
+    assert figures["wrong_edges"] == 2
 
 
 def test_code_change_while_awake(tmp_path):
