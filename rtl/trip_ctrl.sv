@@ -1,10 +1,10 @@
 `timescale 1ns / 1ns
 
-// Control logic of the trigger, on its own digital supply. The host writes the two codes and an
-// enable, and we only ever change a code while trip_top is powered down: a write while enabled
-// raises pd for PD_PULSE_CYCLES, applies the code in the middle of that pulse, and holds ready low
-// until WAKE_CYCLES after pd falls. In test mode each tester strobe steps one ladder's code the
-// same way and latches the synchronised decision once ready rises again.
+// Control logic of the trigger, on its own digital supply. A code only ever changes while trip_top
+// is powered down, so a code write while enabled raises pd for PD_PULSE_CYCLES, applies the code
+// half-way through the pulse and holds ready low until WAKE_CYCLES after pd falls. In test mode
+// each tester strobe steps one ladder's code the same way, and the synchronised decision is latched
+// as ready rises again.
 module trip_ctrl #(
     parameter int WAKE_CYCLES = 60,
     parameter int PD_PULSE_CYCLES = 10
@@ -43,7 +43,7 @@ module trip_ctrl #(
     READY = 2'd3
   } state_t;
 
-  // Reset: asserted at once, released on a clock edge
+  // Reset, asserted at once and released on a clock edge
   logic reset_meta, reset_n;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -119,7 +119,9 @@ module trip_ctrl #(
       ready <= 1'b0;
     end else begin
       state <= state_next;
-      count <= (state_next == state && !code_change) ? count + 1'b1 : '0;
+      if (state_next == state && !code_change && (state == PULSE || state == WAKE))
+        count <= count + 1'b1;
+      else count <= '0;
       pd <= state_next == OFF || state_next == PULSE;
       ready <= state_next == READY;
     end
