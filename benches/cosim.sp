@@ -1,4 +1,4 @@
-* cosim: trip_ctrl in Icarus (d_cosim) beside the transistor trip_top; enable, alpha 15 and beta 23 under one pd pulse, slow crossings of the new trips
+* cosim: trip_ctrl in Icarus (d_cosim) beside the transistor trip_top; beta 23 while disabled, enable, alpha 15 under a pd pulse, slow crossings of the new trips
 .include spice/trip_top.spice
 .include benches/fixture.spice
 .param dvdd={2.4-vdd}
@@ -9,9 +9,10 @@ vbench vddb 0 {vdd}
 vdigital dvdd 0 {dvdd}
 
 * I_REF and photodiode (sig in uA)
-* The input starts at 0 and sits at 0.1 uA from 2 us, while the host enables at codes 31 and then
-* writes alpha and beta, which raise pd from about 4.1 to 5.3 us. It then crosses the new upper
-* trip (0.25 uA) and lower trip (-0.375 uA) at 10 nA/us, more than 5 us after pd falls.
+* The input starts at 0 and sits at 0.1 uA from 2 us, while the host writes beta in power-down,
+* enables at about 0.85 us and writes alpha, which raises pd from about 4.1 to 5.1 us. It then
+* crosses the new upper trip (0.25 uA) and lower trip (-0.375 uA) at 10 nA/us, more than 5 us after
+* pd falls.
 xiref vddb 0 irefb iref_source
 viref irefb iref 0
 vsig sig 0 pwl(0 0 1u 0 2u 0.1 8.5u 0.1 9.5u 0.23 13.5u 0.27 15u -0.355 19u -0.395 19.5u 0)

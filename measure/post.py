@@ -17,8 +17,8 @@ DNL_CODES = [0, 1, 2, 4, 8, 16, 32, 31, 63]
 # crossing, however far off, and a turn at a park is not.
 CROSSING_UA = 1.0
 LEAD_US = 0.5
-# The cosim host enables at the reset codes, then writes alpha 15 and beta 23 under one pd pulse.
-COSIM_WAKES = ("enable", "code writes")
+# The cosim host writes beta 23 in power-down, enables, then writes alpha 15 under a pd pulse.
+COSIM_WAKES = ("enable", "alpha write")
 COSIM_CODES = (15, 23)
 CODE_SETTLE_US = 0.05  # 2 kohm into the code pins, and 2 ns edges
 PD_FORCE_US = 0.5

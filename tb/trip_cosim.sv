@@ -62,19 +62,18 @@ module trip_cosim #(
     while (cycle < target) @(negedge clk);
   endtask
 
-  // Host: reset, enable at codes 31, then alpha and beta written back to back once trip_top's own
-  // wake hold is over, so the second write restarts the pd pulse of the first and ready comes
-  // WAKE_CYCLES after it
+  // Host: reset, beta while disabled (applied at once), enable, then alpha once trip_top's own wake
+  // hold is over, which takes one pd pulse of PD_PULSE_CYCLES
   // rst_n falls at time 0, so trip_ctrl's reset acts at once.
   initial begin
     rst_n = 1'b0;
     wait_cycle(3);
     rst_n = 1'b1;
     wait_cycle(5);
+    write_register(2'd2, {2'b00, NEW_BETA});
     write_register(2'd0, 8'h01);
     wait_cycle(WRITE_CYCLE);
     write_register(2'd1, {2'b00, NEW_ALPHA});
-    write_register(2'd2, {2'b00, NEW_BETA});
   end
 
 endmodule

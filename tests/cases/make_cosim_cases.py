@@ -22,18 +22,18 @@ def run(upper_shift=0.0, lower_shift=0.0, forced=True, decision=True, glitch=Fal
         times[1:1] = [2.9e-6, 3.4e-6, 3.8e-6]
         levels[1:1] = [0.1, 0.6, 0.1]
     signal = np.interp(t, times, levels)
-    pd = (t < 0.65e-6) | ((t >= 4.1e-6) & (t < 5.3e-6))
+    pd = (t < 0.85e-6) | ((t >= 4.1e-6) & (t < 5.1e-6))
     a_code = np.where(t < 4.6e-6, 31, codes[0])
-    b_code = np.where(t < 4.8e-6, 31, codes[1])
+    b_code = np.where(t < 0.3e-6, 31, codes[1])
     if glitch:
         b_code = np.where((t >= 16e-6) & (t < 17e-6), b_code ^ 1, b_code)
-    falls = [0.65e-6, 5.3e-6]
+    falls = [0.85e-6, 5.1e-6]
     holding = pd | np.array([any(0 <= when - fall < HOLD for fall in falls) for when in t])
 
     out = np.zeros_like(t)
     state = 0
     for k, when in enumerate(t):
-        final = when >= 5.3e-6
+        final = when >= 5.1e-6
         upper = (a_code[k] + 1) * LSB + (upper_shift * LSB if final else 0)
         lower = (b_code[k] + 1) * LSB - (lower_shift * LSB if final else 0)
         if holding[k]:

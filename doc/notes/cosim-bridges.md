@@ -34,6 +34,11 @@ of CPU at tt. ngspice sets a breakpoint at each corner of a pulse source and cut
 every breakpoint, so the clock alone cost about 280 time points a microsecond where the idle circuit
 takes about 10. A triangle clock (two corners a period) takes about 90 a microsecond. Over the first
 16 us the three clocks took 89 s (1 ns edges), 82 s (25 ns edges) and 71 s (triangle) at tt. Each
-wake and each pd pulse still costs 1500 to 3000 points, so the deck now has one enable, one pd pulse
-for both code writes (the second write restarts the pulse of the first) and two slow crossings, over
-20 us.
+wake and each pd pulse still costs 1500 to 3000 points, so the deck now has one enable, one pd
+pulse (beta is written before the enable, while pd is high anyway) and two slow crossings, over
+20 us. It takes about 2 minutes of CPU at each corner (see the note on the pd pulse length).
+
+d_cosim prints "XSPICE time is behind vtime" up to twice a run, each time at an edge of out. The
+message means that ngspice's time has gone back behind the time Icarus already ran to, as after a
+rejected step, by 0.7 ns in the tt run. The run carries on, and 0.7 ns is far below the 100 ns
+clock period.
