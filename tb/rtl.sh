@@ -1,5 +1,5 @@
 #!/bin/sh
-# Logic testbench and reset test of trip_ctrl in Icarus; prints failures and reset_unknown
+# Logic testbench and reset test of trip_ctrl in Icarus
 set -e
 out=${SIGNOFF_DIR:-build/rtl}
 mkdir -p "$out"

@@ -1,7 +1,6 @@
 `timescale 1ns / 1ps
 
-// Reset test of trip_ctrl: every output bit must be 0 or 1 once reset is asserted; prints
-// reset_unknown = N, the number of outputs found unknown at any check
+// Reset test of trip_ctrl, counting the outputs with any bit x or z once reset is asserted
 module trip_ctrl_reset;
 
   logic clk = 1'b0;

@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// Self-checking testbench of trip_ctrl around the behavioural trip_top; prints failures = N
+// Self-checking testbench of trip_ctrl around the behavioural trip_top
 module trip_ctrl_tb;
 
   localparam int WAKE_CYCLES = 60;

@@ -1,7 +1,6 @@
 `timescale 1ns / 1ps
 
-// Behavioural trip_top for the logic testbench: trips from the codes, hysteresis, power-down and
-// the wake hold. It also counts code changes while awake, which the product never allows.
+// Behavioural trip_top for the logic testbench, which also counts code changes while awake
 module trip_top_model #(
     parameter real I_REF_NA = 1000.0,
     parameter real WAKE_HOLD_NS = 3000.0

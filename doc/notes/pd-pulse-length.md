@@ -16,12 +16,19 @@ first release, which follows a power-down that lasted since time zero.
 | Corner | Hold after the first release | Hold after the 1 us pulse | ihold as pd falls | First trips after the write | Wrong edges | CPU |
 |---|---|---|---|---|---|---|
 | tt | 2.12 us | 2.11 us | 0.0 mV | 0.20 LSB | 0 | 121 s |
-| ss_cold | 2.68 us | 2.55 us | 0.0 mV | 0.62 LSB | 0 | 118 s |
+| ss_cold | 2.68 us | 2.55 us | 0.0 mV | 0.62 LSB | 0 | 112 s |
+| ss_hot | 2.59 us | 2.57 us | 0.0 mV | 0.30 LSB | 0 | 109 s |
+| ff_hot | 1.95 us | 1.95 us | 0.0 mV | 0.28 LSB | 0 | 134 s |
+| ff_cold | 1.87 us | 1.86 us | 0.0 mV | 0.26 LSB | 0 | 136 s |
 
 ihold is back at zero before pd falls at every corner run, so the timer starts from the same point.
-The hold after the pulse is 0.13 us shorter at ss_cold, because the bias has not fully collapsed in
-1 us and settles faster. It still ends 2.55 us after the release, and the first decisions after it
+The hold after the pulse is 0.13 us shorter at ss_cold. We have not probed why, though a bias that
+has not fully collapsed in 1 us would settle sooner. The hold still ends 2.55 us after the release, and the first decisions after it
 are right, the upper trip within 0.62 LSB and the lower within 0.30 LSB, with no wrong edge. 1 us is
 therefore long enough. We have not run shorter pulses.
 
-Runs: `signoff sim signoff/trip.toml cosim --corner tt --samples 0` and `--corner ss_cold`.
+The fast corners take the most CPU, about 135 s, over the 2 minutes we aimed at.
+
+Runs: `signoff sim signoff/trip.toml cosim --corner tt --samples 0`, and the same at ss_cold and
+ss_hot. ff_hot and ff_cold ran as scratch copies of that deck (ngspice alone, with the corner's
+models, temperature and supply), because one bench folder holds one corner at a time.
