@@ -107,9 +107,11 @@ whole `make check` took 1,688 s in the run of 3db5212 (the signoff run of signof
 of it), against a target of 30 minutes. The hyst bench with its 30 mismatch samples, dnl and wake
 take most of it.
 
-The project needs `signoff`, the sign-off command installed on the machine, as well as ngspice 45,
-xschem, Magic, netgen, KLayout with its Python module (`PYTHON_EXE`) and the IHP SG13G2 kit under
-`PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is
+The project needs `signoff`, the sign-off command installed on the machine, as well as ngspice 45
+(with d_cosim and its Icarus shim), xschem, Magic, netgen, KLayout with its Python module
+(`PYTHON_EXE`), OpenVAF for the Verilog-A model, Icarus Verilog (iverilog, vvp) for the control
+logic, Yosys and OpenROAD with the stock OpenROAD flow (`FLOW_HOME`, by default /opt/orfs/flow) for
+its layout, and the IHP SG13G2 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the project
@@ -124,4 +126,8 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 | `measure/` | Python measurement code that the benches call, and the datasheet plots |
 | `tests/` | pytest for the measurement code and the kit-rule script, with inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations (`trip`, kind models; `trip_core`, kind analog), the locked limits (a copy, never edited) and the pending list |
-| `doc/` | datasheet, design review and design notes |
+| `model/` | the Verilog-A model of the trigger and its command bench |
+| `rtl/` | trip_ctrl, the control logic in SystemVerilog |
+| `tb/` | the logic's testbench around a behavioural trip_top, its reset test, and the host used by the cosim bench |
+| `flow/` | the script and constraints that take trip_ctrl through the stock OpenROAD flow |
+| `doc/` | datasheet, model description, design review and design notes |
