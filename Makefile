@@ -69,8 +69,15 @@ build/cosim/trip_cosim.vvp: rtl/trip_ctrl.sv tb/trip_cosim.sv
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, so the drawn core's runs fill the cores that the whole
+# circuit's last runs leave idle. Each one's output is printed when both are done.
 signoff: netlists layout cosim
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs && rm -f build/logs/*.rc build/logs/*.log; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc) & done; wait; \
+	status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 ] || { echo "signoff run $$config failed"; status=1; }; \
+	done; exit $$status
 
 check: generated netlists test rules signoff
 	@echo "Pending (signoff/pending):"
