@@ -93,6 +93,8 @@ plots:
 	$(PYTHON) measure/plot.py hysteresis $(RUN)/hyst/tt/hyst.dat doc/plots/hysteresis_tt.png
 	$(PYTHON) measure/plot.py ladders $(RUN)/dnl/tt/dnl.dat doc/plots/ladders_dnl_tt.png
 	$(PYTHON) measure/plot.py wake $(RUN)/wake/tt/wake.dat doc/plots/wake_tt.png
+	$(PYTHON) measure/plot.py map $(RUN)/model/tt/model_pairs.csv doc/plots/model_map_tt.png
+	$(PYTHON) measure/plot.py moves $(RUN)/model/tt/model_moves.csv doc/plots/model_moves_tt.png
 
 clean:
 	rm -rf build

@@ -91,13 +91,104 @@ def wake(table, png):
     print(f"wrote {png}")
 
 
+def read_csv(path, columns):
+    """Columns of a CSV that the model bench wrote, as float arrays."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise trip.MeasureError(f"{path}: {error}") from error
+    if not lines or lines[0].split(",") != columns:
+        raise trip.MeasureError(f"{path}: expected the columns {','.join(columns)}")
+    try:
+        rows = np.array([[float(cell) for cell in line.split(",")] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise trip.MeasureError(f"{path}: {error}") from error
+    if rows.ndim != 2 or len(rows) == 0 or rows.shape[1] != len(columns):
+        raise trip.MeasureError(f"{path}: no rows")
+    return {name: rows[:, k] for k, name in enumerate(columns)}
+
+
+def printed(log, name):
+    """A figure that a bench printed as 'name = value' in its run log."""
+    try:
+        for line in Path(log).read_text().splitlines():
+            parts = line.split("=")
+            if len(parts) == 2 and parts[0].strip() == name:
+                return float(parts[1])
+    except (OSError, ValueError) as error:
+        raise trip.MeasureError(f"{log}: {error}") from error
+    raise trip.MeasureError(f"{log}: no figure {name}")
+
+
+def trip_map(path, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    table = read_csv(path, ["a", "b", "upper_ua", "lower_ua"])
+    size = 2 ** trip.CODE_BITS
+    if len(table["a"]) != size * size:
+        raise trip.MeasureError(f"{path}: {len(table['a'])} pairs, not {size * size}")
+    lsb = trip.I_REF_UA / size
+    upper = np.full((size, size), np.nan)
+    lower = np.full((size, size), np.nan)
+    a, b = table["a"].astype(int), table["b"].astype(int)
+    upper[b, a] = (table["upper_ua"] - (a + 1) * lsb) / lsb
+    lower[b, a] = (table["lower_ua"] + (b + 1) * lsb) / lsb
+    figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.3), dpi=110, sharey=True)
+    limit = max(1.0, float(np.nanmax(np.abs(np.concatenate([upper.ravel(), lower.ravel()])))))
+    for axis, errors, title in ((axes[0], upper, "upper trip error (LSB)"), (axes[1], lower, "lower trip error (LSB)")):
+        image = axis.imshow(errors, origin="lower", cmap="coolwarm", vmin=-limit, vmax=limit)
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel("a")
+        print(f"{title}: {np.nanmin(errors):+.3f} to {np.nanmax(errors):+.3f}")
+    axes[0].set_ylabel("b")
+    figure.colorbar(image, ax=axes, shrink=0.8)
+    Path(png).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(png)
+    print(f"wrote {png}")
+
+
+def moves(path, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    table = read_csv(path, ["frequency_khz", "upper_pct", "lower_pct"])
+    log = Path(path).parent / "run.log"
+    top = (printed(log, "top_upper_move_pct"), printed(log, "top_lower_move_pct"))
+    figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
+    axis.plot(table["frequency_khz"], table["upper_pct"], marker="o", color="tab:blue", label="model, upper trip")
+    axis.plot(table["frequency_khz"], table["lower_pct"], marker="o", color="tab:orange", label="model, lower trip")
+    axis.plot([20], [top[0]], marker="s", color="tab:blue", linestyle="none", label="transistors, upper")
+    axis.plot([20], [top[1]], marker="s", color="tab:orange", linestyle="none", label="transistors, lower")
+    axis.axhline(10, color="tab:gray", linestyle=":")
+    axis.set_xscale("log")
+    axis.set_xlabel("sine frequency (kHz), peak 1.5 I_REF")
+    axis.set_ylabel("trip move (% of alpha I_REF)")
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    Path(png).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(png)
+    print(f"transistors at 20 kHz: {top[0]:.3f} and {top[1]:.3f} %")
+    print(f"wrote {png}")
+
+
 KINDS = {"hysteresis": (hysteresis, "hyst"), "ladders": (ladders, "dnl"), "wake": (wake, "wake")}
+TABLES = {"map": trip_map, "moves": moves}
 
 
 def main(argv):
-    if len(argv) != 4 or argv[1] not in KINDS:
-        sys.exit(f"usage: plot.py {{{'|'.join(KINDS)}}} WAVEFORM PNG")
+    if len(argv) != 4 or argv[1] not in {**KINDS, **TABLES}:
+        sys.exit(f"usage: plot.py {{{'|'.join({**KINDS, **TABLES})}}} WAVEFORM|CSV PNG")
     kind, waveform, png = argv[1:]
+    if kind in TABLES:
+        try:
+            TABLES[kind](waveform, png)
+        except trip.MeasureError as error:
+            sys.exit(f"plot {kind}: {error}")
+        return
     function, bench = KINDS[kind]
     try:
         folder = Path(waveform).parent

@@ -164,9 +164,29 @@ a maximum of 0.320 and 0.354 LSB at 3 sigma, from `signoff run signoff/trip_core
 ## Area
 
 The drawn core covers 6651 um² (122.5 um by 54.3 um), from signoff's trip_core.area_um2 in the CI run of
-commit 3db5212. trip_leak, beside it, is three small devices and is not drawn. More than
-half of it is the bank of Metal2 tracks below the array, one track per net. The other blocks are not
-drawn yet, and the control logic is not built, so the area of the whole IP is not given here.
+commit 3db5212. More than half of it is the bank of Metal2 tracks below the array, one track per net.
+
+The other analog blocks are not drawn. `python3 measure/area.py` estimates each from its netlist:
+every transistor and resistor with its contacts and ends, doubled for wells, ties and wiring, and
+every MIM once. The same estimate gives the core 2370 um² against the 6651 um² drawn, so the
+estimates are lower bounds rather than forecasts.
+
+| Block | Estimate (um²) |
+|---|---|
+| trip_bias | 1552 |
+| trip_vbias | 78 |
+| trip_rail | 43 |
+| trip_leak | 57 |
+| trip_buf | 2734 |
+| trip_a1 | 2030 |
+| trip_a2 | 979 |
+| trip_steer | 2001 |
+| Undrawn blocks in all | 9474 |
+| trip_core, drawn | 6651 |
+| Analog IP | about 16100 |
+
+The control logic, placed and routed by the stock OpenROAD flow (the `flow` bench), takes a die of
+125.6 um by 125.6 um (15765 um²) with 5432 um² of standard cells at 50 % utilisation.
 
 ![Drawn core: 6 by 14 array of units in a ring of dummies, with its track bank below](plots/trip_core_layout.png)
 
