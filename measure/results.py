@@ -32,6 +32,30 @@ ROWS = [
     ("noisy_extra_edges", "Extra edges, noisy slow crossings", "0 (own row)", max),
     ("startup_quiet", "Edges before the input, after a supply ramp", "0 (own row)", max),
     ("startup_trips", "First trips after a supply ramp, error (LSB)", "1 (own row)", max),
+    ("cosim_trips", "First trips after a code write by trip_ctrl, error (LSB)", "1 (own row)", max),
+    ("cosim_edges", "Wrong edges with trip_ctrl in the loop", "0 (own row)", max),
+    ("cosim_codes", "Code changes while awake, trip_ctrl in the loop", "0 (own row)", max),
+    ("model_agreement", "Model against transistors, 20 kHz trip move (points)", "2", max),
+    ("model_pairs", "Code pairs swept by the model", "4096", min),
+    ("model_trip_error", "Worst trip error of the model over 4096 pairs (% of I_REF)", "1.56 (own row)", max),
+    ("model_open_50k", "Trip move at 50 kHz, model (% of αI_REF)", "10 (stretch)", max),
+]
+
+# rows whose figure is not a simulation of the circuit, with what it comes from
+SOURCES = {
+    "model_agreement": "model and transistors (trip_core extracted)",
+    "model_pairs": "model",
+    "model_trip_error": "model",
+    "model_open_50k": "model",
+}
+
+# the control logic's rows run once, with no corner
+LOGIC_ROWS = [
+    ("logic_bench", "Failures of the logic testbench", "0"),
+    ("logic_reset", "Outputs unknown after reset (Icarus)", "0"),
+    ("logic_route", "Routing violations after the stock flow", "0"),
+    ("logic_setup_slack", "Worst setup slack, slow and fast corners, 5 % derate (ns)", "≥ 0"),
+    ("logic_hold_slack", "Worst hold slack, slow and fast corners, 5 % derate (ns)", "≥ 0"),
 ]
 
 
@@ -63,7 +87,14 @@ def main(argv):
         for corner in CORNERS:
             values = found.get((row, corner))
             cells.append(f"{worst(values):.3g}" if values else "")
-        print(f"| {name} | " + " | ".join(cells) + f" | {limit} | {', '.join(netlist_words(label) for label in sorted(netlists[row]))} |")
+        source = SOURCES.get(row) or ", ".join(netlist_words(label) for label in sorted(netlists[row]))
+        print(f"| {name} | " + " | ".join(cells) + f" | {limit} | {source} |")
+    print()
+    print("| Control logic | Value | Limit |")
+    print("|---|---|---|")
+    for row, name, limit in LOGIC_ROWS:
+        values = [value for (found_row, _), listed in found.items() if found_row == row for value in listed]
+        print(f"| {name} | {values[0]:.4g} | {limit} |" if values else f"| {name} | | {limit} |")
 
 
 if __name__ == "__main__":
