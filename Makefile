@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: crossings all netlists layout rules layout-plot generated test signoff check demo clean ladder-sweep
+.PHONY: crossings all netlists layout model rules layout-plot generated test signoff check demo clean ladder-sweep
 
 all: netlists
 
@@ -29,6 +29,13 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 build/xschem/trip_core.spice: xschem/trip_mocd.sch xschem/trip_mocd.sym
 
 layout: build/layout/trip_core.gds
+
+# the Verilog-A model of trip_top, for the model bench
+model: build/model/trip.osdi
+
+build/model/trip.osdi: model/trip.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 build/layout/trip_core.gds: layout/trip_core.tcl xschem/unit_cells.py
 	@rm -rf build/layout && mkdir -p build/layout
@@ -58,7 +65,7 @@ generated:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists layout model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: generated netlists test rules signoff

@@ -123,8 +123,8 @@ def noisy(table, folder):
     figure("shortest_pulse_us", 1e6 * trip.shortest_pulse(run.edges))
 
 
-def sine20k(table, folder):
-    run = Run(table)
+def sine_moves(run):
+    """Upper and lower trip moves under the sine, in % of alpha and beta I_REF, against the slow ramp's trips."""
     big = np.nonzero(np.abs(run.signal) > 1.0)[0]
     if len(big) == 0:
         raise trip.MeasureError("no sine above 1 I_REF in the waveform")
@@ -135,8 +135,15 @@ def sine20k(table, folder):
     rises, falls = trip.trip_levels([edge for edge in run.edges if edge[0] > split], run.t, run.signal)
     if len(rises) < 2 or len(falls) < 2:
         raise trip.MeasureError("the sine gave fewer than two rising and two falling edges")
-    figure("upper_move_pct", 100 * max(level - upper for level in rises) / (alpha * trip.I_REF_UA))
-    figure("lower_move_pct", 100 * max(lower - level for level in falls) / (beta * trip.I_REF_UA))
+    return (100 * max(level - upper for level in rises) / (alpha * trip.I_REF_UA),
+            100 * max(lower - level for level in falls) / (beta * trip.I_REF_UA), split)
+
+
+def sine20k(table, folder):
+    run = Run(table)
+    upper, lower, split = sine_moves(run)
+    figure("upper_move_pct", upper)
+    figure("lower_move_pct", lower)
     figure("n2_min", float(np.min(trip.column(table, "n2")[run.t > split])))
 
 

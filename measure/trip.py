@@ -20,6 +20,8 @@ def read_table(path):
         raise MeasureError(f"{path}: no such file; the deck did not write its waveform")
     if not header or not rows:
         raise MeasureError(f"{path}: empty table")
+    if len(set(header)) != len(header):
+        raise MeasureError(f"{path}: a column name is repeated (a complex vector writes two)")
     if any(len(row) != len(header) for row in rows):
         raise MeasureError(f"{path}: a row does not have the {len(header)} columns of the header")
     try:
