@@ -108,7 +108,7 @@ of it), against a target of 30 minutes. The hyst bench with its 30 mismatch samp
 take most of it.
 
 The project needs `signoff`, the sign-off command installed on the machine, as well as ngspice 45,
-xschem, Magic, netgen, KLayout with its Python module (`PYTHON_EXE`) and the IHP SG13G2 kit under
+OpenVAF, xschem, Magic, netgen, KLayout with its Python module (`PYTHON_EXE`) and the IHP SG13G2 kit under
 `PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is
 signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
@@ -122,6 +122,7 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 | `crossings/` | configurations for `make crossings` |
 | `benches/` | ngspice decks, one per bench, and their shared fixtures |
 | `measure/` | Python measurement code that the benches call, and the datasheet plots |
+| `model/` | the Verilog-A model of trip_top (`make model` compiles it with OpenVAF) and the model bench's script and decks |
 | `tests/` | pytest for the measurement code and the kit-rule script, with inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations (`trip`, kind models; `trip_core`, kind analog), the locked limits (a copy, never edited) and the pending list |
 | `doc/` | datasheet, design review and design notes |
