@@ -8,16 +8,23 @@ LSB_UA = trip.I_REF_UA / CODES
 
 
 def ladder_fit(currents):
-    """Offset and six bit weights (uA) of a ladder from its current at each code, and the worst residual in LSB."""
+    """Offset, six bit weights and a sum-to-dump factor (uA) of a ladder from its current at each code,
+    and the worst residual in LSB.
+
+    N1 sits a little off vbuf, so each reading also carries a current through the ladder's
+    sum-to-dump conductance, which does not add up by bits; it is fitted beside the bit weights.
+    """
     currents = np.asarray(currents, dtype=float)
     if currents.shape != (CODES,) or not np.all(np.isfinite(currents)):
         raise trip.MeasureError(f"a ladder needs {CODES} finite currents, got shape {currents.shape}")
     if currents[-1] <= currents[0]:
         raise trip.MeasureError("the ladder current does not rise with the code")
-    rows = np.array([[1.0] + [float(code >> bit & 1) for bit in range(trip.CODE_BITS)] for code in range(CODES)])
+    shape = trip.sum_dump_conductance()
+    rows = np.array([[1.0] + [float(code >> bit & 1) for bit in range(trip.CODE_BITS)] + [shape[code]]
+                     for code in range(CODES)])
     terms = np.linalg.lstsq(rows, currents, rcond=None)[0]
     residual = float(np.max(np.abs(rows @ terms - currents))) / LSB_UA
-    return float(terms[0]), [float(weight) for weight in terms[1:]], residual
+    return float(terms[0]), [float(weight) for weight in terms[1:-1]], float(terms[-1]), residual
 
 
 def conductance(volts, amps):

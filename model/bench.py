@@ -23,6 +23,9 @@ SWING = 0.01
 SETTLE = 1e-6
 HOLD = 0.5e-6
 
+# code of the idle ladder while the other is read
+IDLE_CODE = 31
+
 # stimulus of the sine runs, as in the sine20k bench
 PEAK_UA = 1.5
 ALPHA = 0.5
@@ -101,7 +104,7 @@ def ramp_knots():
 
 def block_parameters(runner):
     """Every parameter of the model from the block runs, in SI units."""
-    blocks = runner.start(runner.deck("blocks.sp", "blocks"))
+    blocks = runner.start(runner.deck("blocks.sp", "blocks", IDLE=IDLE_CODE))
     knots = ramp_knots()
     pwl = " ".join(f"{when * 1e6:.4f}u {value:g}" for when, value in knots)
     runner.run(runner.deck("a2.sp", "a2", RAMP=pwl, STOP=f"{knots[-1][0] * 1e6:.3f}u"))
@@ -117,11 +120,13 @@ def block_parameters(runner):
     for name, key, sign in (("ladder_a", "la", 1), ("ladder_b", "lb", -1)):
         table = runner.table(name)
         currents = sign * trip.column(table, "ladder") / iref
-        zero, weights, residual = model.ladder_fit(currents * trip.I_REF_UA)
+        zero, weights, sum_dump, residual = model.ladder_fit(currents * trip.I_REF_UA)
         parameters[f"{key}_zero"] = zero / trip.I_REF_UA
         for bit, weight in enumerate(weights):
             parameters[f"{key}_bit{bit}"] = weight / trip.I_REF_UA
+        parameters[f"{key}_sum_dump"] = sum_dump / trip.I_REF_UA
         parameters[f"{key}_fit_lsb"] = residual
+    parameters["idle_code"] = IDLE_CODE
 
     m1 = runner.table("m1")
     parameters["g1"] = model.conductance(trip.column(m1, "v-sweep"), trip.column(m1, "m1"))
@@ -143,7 +148,8 @@ def block_parameters(runner):
 
 
 MODEL_KEYS = ["vbuf", "a1_offset", "a1_gain", "a1_gbw", "g1", "c_f", "a2_offset", "a2_tau"] + \
-    [f"{ladder}_{term}" for ladder in ("la", "lb") for term in ["zero"] + [f"bit{bit}" for bit in range(6)]]
+    [f"{ladder}_{term}" for ladder in ("la", "lb") for term in ["zero"] + [f"bit{bit}" for bit in range(6)] + ["sum_dump"]] + \
+    ["idle_code"]
 
 
 def model_card(parameters, path):
@@ -231,6 +237,8 @@ def main():
         "a2_tau_ns": 1e9 * parameters["a2_tau"],
         "ladder_a_fit_lsb": parameters["la_fit_lsb"],
         "ladder_b_fit_lsb": parameters["lb_fit_lsb"],
+        "ladder_a_sum_dump_na": 1e3 * parameters["la_sum_dump"],
+        "ladder_b_sum_dump_na": 1e3 * parameters["lb_sum_dump"],
     }
     for frequency, (upper, lower) in model_moves.items():
         figures[f"move_{frequency / 1e3:g}k_pct"] = max(upper, lower)

@@ -44,8 +44,8 @@ venb en_b 0 0
 venbn en_bn 0 {vdd}
 
 * code switches on vgl, as trip_steer drives them
-vcodea codea 0 31
-vcodeb codeb 0 31
+vcodea codea 0 @IDLE@
+vcodeb codeb 0 @IDLE@
 bsa5 sa5 0 v = v(vgl) * (floor((v(codea) + 0.5) / 32) - 2 * floor((v(codea) + 0.5) / 64))
 bsa4 sa4 0 v = v(vgl) * (floor((v(codea) + 0.5) / 16) - 2 * floor((v(codea) + 0.5) / 32))
 bsa3 sa3 0 v = v(vgl) * (floor((v(codea) + 0.5) / 8) - 2 * floor((v(codea) + 0.5) / 16))
@@ -81,17 +81,17 @@ let vgl = v(vgl)
 let iref = i(viref)
 wrdata blocks_op.dat vbuf n1 vgl iref
 
-* ladder A against its code, B idle at 31
+* ladder A against its code, B idle
 dc vcodea 0 63 1
 let ladder = -i(en1)
 wrdata ladder_a.dat ladder
 
-* ladder B active, A idle at 31
+* ladder B active, A idle
 alter vena dc = 0
 alter venan dc = {vdd}
 alter venb dc = {vdd}
 alter venbn dc = 0
-alter vcodea dc = 31
+alter vcodea dc = @IDLE@
 dc vcodeb 0 63 1
 let ladder = -i(en1)
 wrdata ladder_b.dat ladder

@@ -41,7 +41,13 @@ parameter real lb_bit3 = 0.125;
 parameter real lb_bit4 = 0.25;
 parameter real lb_bit5 = 0.5;
 
-real half, scale, powered, alpha, beta, ia, ib, high;
+// share of each ladder's reading that follows the sum-to-dump conductance of both ladders (per unit)
+parameter real la_sum_dump = 0;
+parameter real lb_sum_dump = 0;
+parameter integer idle_code = 31 from [0:63];
+
+real half, scale, powered, alpha, beta, shared, ia, ib, high;
+real sa0, sa1, sa2, sa3, sa4, sa5, sb0, sb1, sb2, sb3, sb4, sb5;
 
 analog function real level;
   input v, threshold, width;
@@ -49,16 +55,64 @@ analog function real level;
   level = 0.5 * (1 + tanh((v - threshold) / width));
 endfunction
 
+// Conductance from an R-2R ladder's sum line to its dump line in units, feed open, from its bits
+// (bit 0 next to the termination). Each node's Thevenin equivalent is built up from the
+// termination, then the node voltages come back down from the open top.
+analog function real sum_dump;
+  input b0, b1, b2, b3, b4, b5;
+  real b0, b1, b2, b3, b4, b5;
+  real y0, y1, y2, y3, y4, y5, e0, e1, e2, e3, e4, e5, v0, v1, v2, v3, v4, v5;
+  begin
+    y0 = 1;
+    e0 = 0.5 + 0.5 * b0;
+    y1 = y0 / (1 + y0) + 0.5;
+    e1 = (y0 / (1 + y0) * e0 + 0.5 * b1) / y1;
+    y2 = y1 / (1 + y1) + 0.5;
+    e2 = (y1 / (1 + y1) * e1 + 0.5 * b2) / y2;
+    y3 = y2 / (1 + y2) + 0.5;
+    e3 = (y2 / (1 + y2) * e2 + 0.5 * b3) / y3;
+    y4 = y3 / (1 + y3) + 0.5;
+    e4 = (y3 / (1 + y3) * e3 + 0.5 * b4) / y4;
+    y5 = y4 / (1 + y4) + 0.5;
+    e5 = (y4 / (1 + y4) * e4 + 0.5 * b5) / y5;
+
+    v5 = e5;
+    v4 = (y4 * e4 + v5) / (y4 + 1);
+    v3 = (y3 * e3 + v4) / (y3 + 1);
+    v2 = (y2 * e2 + v3) / (y2 + 1);
+    v1 = (y1 * e1 + v2) / (y1 + 1);
+    v0 = (y0 * e0 + v1) / (y0 + 1);
+    sum_dump = 0.5 * (b0 * (1 - v0) + b1 * (1 - v1) + b2 * (1 - v2) + b3 * (1 - v3) + b4 * (1 - v4)
+                      + b5 * (1 - v5) + (1 - v0));
+  end
+endfunction
+
 analog begin
   // codes, power-down and the reference
   half = 0.5 * V(vdd, vss);
   powered = 1 - level(V(pd, vss), half, logic_width);
-  alpha = la_zero + la_bit0 * level(V(a0, vss), half, logic_width) + la_bit1 * level(V(a1, vss), half, logic_width)
-        + la_bit2 * level(V(a2, vss), half, logic_width) + la_bit3 * level(V(a3, vss), half, logic_width)
-        + la_bit4 * level(V(a4, vss), half, logic_width) + la_bit5 * level(V(a5, vss), half, logic_width);
-  beta = lb_zero + lb_bit0 * level(V(b0, vss), half, logic_width) + lb_bit1 * level(V(b1, vss), half, logic_width)
-       + lb_bit2 * level(V(b2, vss), half, logic_width) + lb_bit3 * level(V(b3, vss), half, logic_width)
-       + lb_bit4 * level(V(b4, vss), half, logic_width) + lb_bit5 * level(V(b5, vss), half, logic_width);
+  sa0 = level(V(a0, vss), half, logic_width);
+  sa1 = level(V(a1, vss), half, logic_width);
+  sa2 = level(V(a2, vss), half, logic_width);
+  sa3 = level(V(a3, vss), half, logic_width);
+  sa4 = level(V(a4, vss), half, logic_width);
+  sa5 = level(V(a5, vss), half, logic_width);
+  sb0 = level(V(b0, vss), half, logic_width);
+  sb1 = level(V(b1, vss), half, logic_width);
+  sb2 = level(V(b2, vss), half, logic_width);
+  sb3 = level(V(b3, vss), half, logic_width);
+  sb4 = level(V(b4, vss), half, logic_width);
+  sb5 = level(V(b5, vss), half, logic_width);
+
+  // Both ladders conduct from N1 to vbuf in either state, and the readings were taken beside an
+  // idle ladder at idle_code, so that ladder's share is taken out again.
+  shared = sum_dump(sa0, sa1, sa2, sa3, sa4, sa5) + sum_dump(sb0, sb1, sb2, sb3, sb4, sb5)
+         - sum_dump(idle_code & 1, idle_code >> 1 & 1, idle_code >> 2 & 1, idle_code >> 3 & 1,
+                    idle_code >> 4 & 1, idle_code >> 5 & 1);
+  alpha = la_zero + la_bit0 * sa0 + la_bit1 * sa1 + la_bit2 * sa2 + la_bit3 * sa3 + la_bit4 * sa4 + la_bit5 * sa5
+        + la_sum_dump * shared;
+  beta = lb_zero + lb_bit0 * sb0 + lb_bit1 * sb1 + lb_bit2 * sb2 + lb_bit3 * sb3 + lb_bit4 * sb4 + lb_bit5 * sb5
+       + lb_sum_dump * shared;
   I(iref, vss) <+ V(iref, vss) / r_ref;
   scale = V(iref, vss) / (r_ref * i_ref);
   ia = alpha * i_ref * scale;

@@ -25,17 +25,19 @@ def bits(code):
 
 def test_ladder_fit_returns_the_weights():
     weights = np.array([1, 2, 4, 8, 16, 32]) / 64 * np.array([1.01, 0.99, 1.0, 1.002, 0.998, 1.001])
-    currents = [0.02 + bits(code) @ weights for code in range(64)]
-    zero, found, residual = model.ladder_fit(currents)
+    shape = trip.sum_dump_conductance()
+    currents = [0.02 + bits(code) @ weights + 0.004 * shape[code] for code in range(64)]
+    zero, found, sum_dump, residual = model.ladder_fit(currents)
     assert zero == pytest.approx(0.02, abs=1e-9)
     assert found == pytest.approx(list(weights), abs=1e-9)
+    assert sum_dump == pytest.approx(0.004, abs=1e-9)
     assert residual < 1e-6
 
 
 def test_ladder_fit_reports_a_code_off_the_bits():
     currents = np.array([(code + 1) / 64 for code in range(64)])
     currents[40] += 0.5 / 64
-    residual = model.ladder_fit(currents)[2]
+    residual = model.ladder_fit(currents)[3]
     assert 0.4 < residual < 0.5
 
 
