@@ -8,17 +8,16 @@ LSB_UA = trip.I_REF_UA / CODES
 
 
 def ladder_fit(currents):
-    """Offset, six bit weights and a sum-to-dump factor (uA) of a ladder from its current at each code,
-    and the worst residual in LSB.
+    """Offset, six bit weights and a sum-to-dump factor (uA) of a ladder reading against a code, and the
+    worst residual in LSB.
 
-    N1 sits a little off vbuf, so each reading also carries a current through the ladder's
-    sum-to-dump conductance, which does not add up by bits; it is fitted beside the bit weights.
+    N1 sits a little off vbuf, so each reading also carries a current through the ladders' sum-to-dump
+    conductance, which does not add up by bits; it is fitted beside the bit weights. The same fit
+    serves a reading against the idle ladder's code, whose bits and conductance move it a little.
     """
     currents = np.asarray(currents, dtype=float)
     if currents.shape != (CODES,) or not np.all(np.isfinite(currents)):
         raise trip.MeasureError(f"a ladder needs {CODES} finite currents, got shape {currents.shape}")
-    if currents[-1] <= currents[0]:
-        raise trip.MeasureError("the ladder current does not rise with the code")
     shape = trip.sum_dump_conductance()
     rows = np.array([[1.0] + [float(code >> bit & 1) for bit in range(trip.CODE_BITS)] + [shape[code]]
                      for code in range(CODES)])

@@ -120,12 +120,20 @@ def block_parameters(runner):
     for name, key, sign in (("ladder_a", "la", 1), ("ladder_b", "lb", -1)):
         table = runner.table(name)
         currents = sign * trip.column(table, "ladder") / iref
+        if currents[-1] <= currents[0]:
+            raise trip.MeasureError(f"{name}: the current does not rise with the code")
         zero, weights, sum_dump, residual = model.ladder_fit(currents * trip.I_REF_UA)
         parameters[f"{key}_zero"] = zero / trip.I_REF_UA
         for bit, weight in enumerate(weights):
             parameters[f"{key}_bit{bit}"] = weight / trip.I_REF_UA
         parameters[f"{key}_sum_dump"] = sum_dump / trip.I_REF_UA
         parameters[f"{key}_fit_lsb"] = residual
+        beside = sign * trip.column(runner.table(name.replace("ladder", "beside")), "ladder") / iref
+        _, weights, sum_dump, residual = model.ladder_fit(beside * trip.I_REF_UA)
+        for bit, weight in enumerate(weights):
+            parameters[f"{key}_beside_bit{bit}"] = weight / trip.I_REF_UA
+        parameters[f"{key}_beside"] = sum_dump / trip.I_REF_UA
+        parameters[f"{key}_beside_lsb"] = residual
     parameters["idle_code"] = IDLE_CODE
 
     m1 = runner.table("m1")
@@ -147,9 +155,10 @@ def block_parameters(runner):
     return parameters
 
 
-MODEL_KEYS = ["vbuf", "a1_offset", "a1_gain", "a1_gbw", "g1", "c_f", "a2_offset", "a2_tau"] + \
-    [f"{ladder}_{term}" for ladder in ("la", "lb") for term in ["zero"] + [f"bit{bit}" for bit in range(6)] + ["sum_dump"]] + \
-    ["idle_code"]
+LADDER_TERMS = ["zero"] + [f"bit{bit}" for bit in range(6)] + ["sum_dump", "beside"] + \
+    [f"beside_bit{bit}" for bit in range(6)]
+MODEL_KEYS = ["vbuf", "a1_offset", "a1_gain", "a1_gbw", "g1", "c_f", "a2_offset", "a2_tau", "idle_code"] + \
+    [f"{ladder}_{term}" for ladder in ("la", "lb") for term in LADDER_TERMS]
 
 
 def model_card(parameters, path):
@@ -239,6 +248,10 @@ def main():
         "ladder_b_fit_lsb": parameters["lb_fit_lsb"],
         "ladder_a_sum_dump_na": 1e3 * parameters["la_sum_dump"],
         "ladder_b_sum_dump_na": 1e3 * parameters["lb_sum_dump"],
+        "ladder_a_beside_na": 1e3 * parameters["la_beside"],
+        "ladder_b_beside_na": 1e3 * parameters["lb_beside"],
+        "ladder_a_beside_lsb": parameters["la_beside_lsb"],
+        "ladder_b_beside_lsb": parameters["lb_beside_lsb"],
     }
     for frequency, (upper, lower) in model_moves.items():
         figures[f"move_{frequency / 1e3:g}k_pct"] = max(upper, lower)

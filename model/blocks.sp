@@ -81,16 +81,24 @@ let vgl = v(vgl)
 let iref = i(viref)
 wrdata blocks_op.dat vbuf n1 vgl iref
 
-* ladder A against its code, B idle
+* ladder A against its code, B idle; then A at the idle code against B's
 dc vcodea 0 63 1
 let ladder = -i(en1)
 wrdata ladder_a.dat ladder
+alter vcodea dc = @IDLE@
+dc vcodeb 0 63 1
+let ladder = -i(en1)
+wrdata beside_a.dat ladder
 
-* ladder B active, A idle
+* ladder B active, the same two sweeps
 alter vena dc = 0
 alter venan dc = {vdd}
 alter venb dc = {vdd}
 alter venbn dc = 0
+alter vcodeb dc = @IDLE@
+dc vcodea 0 63 1
+let ladder = -i(en1)
+wrdata beside_b.dat ladder
 alter vcodea dc = @IDLE@
 dc vcodeb 0 63 1
 let ladder = -i(en1)

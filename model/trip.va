@@ -41,12 +41,29 @@ parameter real lb_bit3 = 0.125;
 parameter real lb_bit4 = 0.25;
 parameter real lb_bit5 = 0.5;
 
-// share of each ladder's reading that follows the sum-to-dump conductance of both ladders (per unit)
+// shares of each ladder's reading that follow its own sum-to-dump conductance and the idle
+// ladder's (per unit), and the idle code at which the readings were taken
 parameter real la_sum_dump = 0;
 parameter real lb_sum_dump = 0;
+parameter real la_beside = 0;
+parameter real lb_beside = 0;
 parameter integer idle_code = 31 from [0:63];
 
-real half, scale, powered, alpha, beta, shared, ia, ib, high;
+// move of each ladder's reading with each bit of the idle ladder, in units of I_REF
+parameter real la_beside_bit0 = 0;
+parameter real la_beside_bit1 = 0;
+parameter real la_beside_bit2 = 0;
+parameter real la_beside_bit3 = 0;
+parameter real la_beside_bit4 = 0;
+parameter real la_beside_bit5 = 0;
+parameter real lb_beside_bit0 = 0;
+parameter real lb_beside_bit1 = 0;
+parameter real lb_beside_bit2 = 0;
+parameter real lb_beside_bit3 = 0;
+parameter real lb_beside_bit4 = 0;
+parameter real lb_beside_bit5 = 0;
+
+real half, scale, powered, alpha, beta, qa, qb, qidle, ia, ib, high;
 real sa0, sa1, sa2, sa3, sa4, sa5, sb0, sb1, sb2, sb3, sb4, sb5;
 
 analog function real level;
@@ -106,13 +123,20 @@ analog begin
 
   // Both ladders conduct from N1 to vbuf in either state, and the readings were taken beside an
   // idle ladder at idle_code, so that ladder's share is taken out again.
-  shared = sum_dump(sa0, sa1, sa2, sa3, sa4, sa5) + sum_dump(sb0, sb1, sb2, sb3, sb4, sb5)
-         - sum_dump(idle_code & 1, idle_code >> 1 & 1, idle_code >> 2 & 1, idle_code >> 3 & 1,
-                    idle_code >> 4 & 1, idle_code >> 5 & 1);
+  qa = sum_dump(sa0, sa1, sa2, sa3, sa4, sa5);
+  qb = sum_dump(sb0, sb1, sb2, sb3, sb4, sb5);
+  qidle = sum_dump(idle_code & 1, idle_code >> 1 & 1, idle_code >> 2 & 1, idle_code >> 3 & 1,
+                   idle_code >> 4 & 1, idle_code >> 5 & 1);
   alpha = la_zero + la_bit0 * sa0 + la_bit1 * sa1 + la_bit2 * sa2 + la_bit3 * sa3 + la_bit4 * sa4 + la_bit5 * sa5
-        + la_sum_dump * shared;
+        + la_sum_dump * qa + la_beside * (qb - qidle)
+        + la_beside_bit0 * (sb0 - (idle_code & 1)) + la_beside_bit1 * (sb1 - (idle_code >> 1 & 1))
+        + la_beside_bit2 * (sb2 - (idle_code >> 2 & 1)) + la_beside_bit3 * (sb3 - (idle_code >> 3 & 1))
+        + la_beside_bit4 * (sb4 - (idle_code >> 4 & 1)) + la_beside_bit5 * (sb5 - (idle_code >> 5 & 1));
   beta = lb_zero + lb_bit0 * sb0 + lb_bit1 * sb1 + lb_bit2 * sb2 + lb_bit3 * sb3 + lb_bit4 * sb4 + lb_bit5 * sb5
-       + lb_sum_dump * shared;
+       + lb_sum_dump * qb + lb_beside * (qa - qidle)
+       + lb_beside_bit0 * (sa0 - (idle_code & 1)) + lb_beside_bit1 * (sa1 - (idle_code >> 1 & 1))
+       + lb_beside_bit2 * (sa2 - (idle_code >> 2 & 1)) + lb_beside_bit3 * (sa3 - (idle_code >> 3 & 1))
+       + lb_beside_bit4 * (sa4 - (idle_code >> 4 & 1)) + lb_beside_bit5 * (sa5 - (idle_code >> 5 & 1));
   I(iref, vss) <+ V(iref, vss) / r_ref;
   scale = V(iref, vss) / (r_ref * i_ref);
   ia = alpha * i_ref * scale;

@@ -12,8 +12,18 @@ also `make check`, builds it first. The planted fault's build runs `make netlist
 ## Equations
 
 The codes and pd are read as smooth levels, b = ½(1 + tanh((V − V_DD/2)/20 mV)). The `iref` pin is
-a 500 kΩ resistor to vss, and the current that enters it scales both ladders, so that
-I_A = I_iref · (z_A + Σ w_A,k · a_k) and I_B likewise with b_k.
+a 500 kΩ resistor to vss, and the current that enters it scales both ladders:
+
+    I_A = I_iref · (z_A + Σ w_A,k · a_k + κ_A · (Q(a) + Q(b) − Q(31)))
+
+and I_B likewise with z_B, w_B,k and κ_B. Q(code) is the conductance from a ladder's sum line to its
+dump line in units, with its feed open. A1 holds N1 a little off vbuf, so both ladders pass a current
+ΔV · g_unit · Q from N1 to vbuf in either state, and that current does not add up by bits. The
+function `sum_dump` in trip.va works Q out from the bits of an R-2R ladder of equal units, the same
+network as the dnl bench's fit. The ladders are read beside an idle ladder at code 31, so Q(31) is
+taken out again. For example, κ_A is 9.6 nA per unit at ss_cold, and Q runs from 0 at code 63 to
+0.78 at code 20 (0.25 at code 31), so the idle ladder's code alone moves an upper trip there by −2.4
+to +5.1 nA.
 
 A1 is one pole of DC gain A0 and gain-bandwidth f_u around V'_BIAS (vbuf):
 
@@ -26,10 +36,10 @@ decision:
     τ2 · dx/dt + x = V_OS2 − (V(N2) − V(N1)),   h = (1 − pd) · ½(1 + tanh(x / 10 µV)),   out = V_DD · h
 
 At DC, N2 − N1 = −I_diff/g1 with I_diff = I_in − (1 − h) I_A + h I_B. While h = 0 the state holds
-until I_in reaches I_A − g1·V_OS2, then the swap to ladder B pushes I_diff further up, and the loop
-gain (α + β)·I_REF / (2 g1 · 10 µV) is at least 60 at every code and corner, so the state snaps to h = 1. It
-falls again at −I_B − g1·V_OS2. The finite steepness moves each trip by about 2.5 · g1 · 10 µV,
-0.4 nA at tt and 0.6 nA at ff_cold, toward the centre.
+until I_in reaches I_A − g1·V_OS2. The swap to ladder B then pushes I_diff further up, and the loop
+gain (α + β)·I_REF / (2 g1 · 10 µV) is at least 60 at every code and corner, so the state snaps to
+h = 1. It falls again at −I_B − g1·V_OS2. The finite steepness moves each trip by about
+2.5 · g1 · 10 µV toward the centre, 0.4 nA at tt and 0.6 nA at ff_cold.
 
 Under the sine, the delay from the true crossing to the swap is about C_f/g1 from A1's loop plus τ2,
 and the trip moves by 2πf·τ·(X_i/α)·cos θ, as in the architecture's budget.
@@ -49,16 +59,16 @@ Every parameter is fitted by `model/bench.py` from block runs at the corner that
 | g1 | g1 | DC sweep of N2 − N1 over ±2 mV on M1 of the extracted core, N1 at A1's inverting input |
 | Ladder A offset and bit weights | la_zero, la_bit0 to la_bit5 | one DC sweep of code a over 64 codes: the extracted core fed by trip_bias's sink, N1 at A1's inverting input, dump lines on vbuf, ladder B idle at code 31 with its feed steered to vbuf, trip_leak in place; least squares over the 64 currents, over the bench's I_REF |
 | Ladder B offset and bit weights | lb_zero, lb_bit0 to lb_bit5 | the same with ladder B active and ladder A idle at 31 |
+| Sum-to-dump factors | la_sum_dump, lb_sum_dump | the same two sweeps, fitted beside the offset and the bit weights |
+| Idle ladder's code in those sweeps | idle_code | the bench's own setting, 31 |
 | A2 offset | a2_offset | transient of A2 with its bias, N2 − N1 ramped through ±10 mV down and up at 12 and 20 mV/us: the mean of the falling and rising switch points |
 | A2 delay | a2_tau | the same run: half the gap between the switch points over the slope, at each slope, then a line in 1/slope taken at the N2 slope of the 20 kHz sine at that corner's g1 |
 
 Because N1 is held where A1 holds its own inverting input, the ladder readings already carry A1's
-offset through the ladders' sum-to-dump conductance. a1_offset in the model only sets the level of N1.
-The six bit weights do not carry a code's error off the bits, and `ladder_a_fit_lsb` and
-`ladder_b_fit_lsb` print the worst such residual over the 64 codes (0.02 to 0.24 LSB in the
-runs below, largest at ss_cold and ff_hot where A1's offset is largest). The idle ladder sits at
-code 31 in these runs, so the model does not carry the small move of a trip with the idle
-ladder's code.
+offset, through the sum-to-dump term. a1_offset in the model only sets the level of N1. What the
+offset, the bit weights and κ do not explain is printed as `ladder_a_fit_lsb` and `ladder_b_fit_lsb`,
+the worst residual over the 64 codes. Without κ it reached 0.24 LSB at ss_cold and 0.18 LSB at
+ff_hot, where A1's offset is largest, and with κ it is under 0.01 LSB.
 
 ## The model bench
 
