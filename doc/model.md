@@ -14,16 +14,17 @@ also `make check`, builds it first. The planted fault's build runs `make netlist
 The codes and pd are read as smooth levels, b = ½(1 + tanh((V − V_DD/2)/20 mV)). The `iref` pin is
 a 500 kΩ resistor to vss, and the current that enters it scales both ladders:
 
-    I_A = I_iref · (z_A + Σ w_A,k · a_k + κ_A · (Q(a) + Q(b) − Q(31)))
+    I_A = I_iref · (z_A + Σ w_A,k · a_k + κ_A · Q(a) + Σ v_A,k · (b_k − c_k) + λ_A · (Q(b) − Q(c)))
 
-and I_B likewise with z_B, w_B,k and κ_B. Q(code) is the conductance from a ladder's sum line to its
-dump line in units, with its feed open. A1 holds N1 a little off vbuf, so both ladders pass a current
-ΔV · g_unit · Q from N1 to vbuf in either state, and that current does not add up by bits. The
-function `sum_dump` in trip.va works Q out from the bits of an R-2R ladder of equal units, the same
-network as the dnl bench's fit. The ladders are read beside an idle ladder at code 31, so Q(31) is
-taken out again. For example, κ_A is 9.6 nA per unit at ss_cold, and Q runs from 0 at code 63 to
-0.78 at code 20 (0.25 at code 31), so the idle ladder's code alone moves an upper trip there by −2.4
-to +5.1 nA.
+and I_B likewise with a and b swapped. Here c is the idle code at which the ladders were read (31),
+and Q(code) is the conductance from a ladder's sum line to its dump line in units, with its feed
+open. A1 holds N1 a little off vbuf, so both ladders pass a current ΔV · g_unit · Q from N1 to vbuf
+in either state, and that current does not add up by bits. The function `sum_dump` in trip.va works
+Q out from the bits of an R-2R ladder of equal units, the same network as the dnl bench's fit. The
+idle ladder also moves the reading with its own bits (v_A,k, under 2 nA a bit at ff_hot). For
+example, κ_A and λ_A are both −7.3 nA per unit at ff_hot, and Q runs from 0 at code 63 to 0.78 at
+code 20 (0.25 at code 31), so ladder B's code alone moves an upper trip there by up to 4 nA through
+Q.
 
 A1 is one pole of DC gain A0 and gain-bandwidth f_u around V'_BIAS (vbuf):
 
@@ -57,18 +58,22 @@ Every parameter is fitted by `model/bench.py` from block runs at the corner that
 | A1 DC gain, gain-bandwidth | a1_gain, a1_gbw | AC of the same A1 held open by 1 F, loaded by C_f and 40 fF: gain at 1 Hz and the unity crossing |
 | C_f | c_f | the same AC: current of A1's fb pin over the voltage across C_f, median of 1 kHz to 1 MHz |
 | g1 | g1 | DC sweep of N2 − N1 over ±2 mV on M1 of the extracted core, N1 at A1's inverting input |
-| Ladder A offset and bit weights | la_zero, la_bit0 to la_bit5 | one DC sweep of code a over 64 codes: the extracted core fed by trip_bias's sink, N1 at A1's inverting input, dump lines on vbuf, ladder B idle at code 31 with its feed steered to vbuf, trip_leak in place; least squares over the 64 currents, over the bench's I_REF |
-| Ladder B offset and bit weights | lb_zero, lb_bit0 to lb_bit5 | the same with ladder B active and ladder A idle at 31 |
-| Sum-to-dump factors | la_sum_dump, lb_sum_dump | the same two sweeps, fitted beside the offset and the bit weights |
-| Idle ladder's code in those sweeps | idle_code | the bench's own setting, 31 |
+| Ladder A: z_A, w_A,k, κ_A | la_zero, la_bit0 to la_bit5, la_sum_dump | one DC sweep of code a over 64 codes: the extracted core fed by trip_bias's sink, N1 at A1's inverting input, dump lines on vbuf, ladder B idle at code 31 with its feed steered to vbuf, trip_leak in place; least squares over the 64 currents, over the bench's I_REF |
+| Ladder B's effect on A: v_A,k, λ_A | la_beside_bit0 to la_beside_bit5, la_beside | one DC sweep of code b over 64 codes with ladder A active at code 31, fitted the same way |
+| Ladder B, and A's effect on it | lb_... | the same two sweeps with ladder B active |
+| Idle code c of those sweeps | idle_code | the bench's own setting, 31 |
 | A2 offset | a2_offset | transient of A2 with its bias, N2 − N1 ramped through ±10 mV down and up at 12 and 20 mV/us: the mean of the falling and rising switch points |
 | A2 delay | a2_tau | the same run: half the gap between the switch points over the slope, at each slope, then a line in 1/slope taken at the N2 slope of the 20 kHz sine at that corner's g1 |
 
 Because N1 is held where A1 holds its own inverting input, the ladder readings already carry A1's
-offset, through the sum-to-dump term. a1_offset in the model only sets the level of N1. What the
-offset, the bit weights and κ do not explain is printed as `ladder_a_fit_lsb` and `ladder_b_fit_lsb`,
-the worst residual over the 64 codes. Without κ it reached 0.24 LSB at ss_cold and 0.18 LSB at
-ff_hot, where A1's offset is largest, and with κ it is under 0.01 LSB.
+offset, through the sum-to-dump terms. a1_offset in the model only sets the level of N1. What the
+fits do not explain is printed as `ladder_a_fit_lsb`, `ladder_b_fit_lsb`, `ladder_a_beside_lsb` and
+`ladder_b_beside_lsb`, the worst residual over the 64 codes of each sweep. With an offset and six bit
+weights alone the residual reached 0.24 LSB at ss_cold and 0.18 LSB at ff_hot, where A1's offset is
+largest. A second version took the idle ladder's effect as the sum-to-dump term alone, and put it
+at twice what a DC run of the circuit gave at one pair (ff_hot, a = 18, b = 58). With every term
+the residuals are under 0.01 LSB, and the model's lower trip at that pair (−936.4 nA)
+is within 0.4 nA of the circuit's ladder B current there over I_REF (−936.8 nA).
 
 ## The model bench
 
@@ -96,24 +101,24 @@ model (`upper_move_pct`, `lower_move_pct`) and of the transistors (`top_upper_mo
 ## Results
 
 The figures below come from `signoff sim signoff/trip.toml model --corner CORNER --samples 0`, run
-once at each corner in the worktree at commit d4c0878. The model's figures are from the model with
-parameters from the schematic blocks and the extracted core, and the transistors' moves are from the
-whole circuit with the extracted core. The transistors' moves equal those of the sine20k bench in
-the CI run of 3db5212, so the bench's copy of that deck matches it.
+once at each corner in the worktree at commit 3b661ca. The model's figures are those of the model
+with parameters from the schematic blocks and the extracted core, and the transistors' moves are
+from the whole circuit with the extracted core. The transistors' moves equal those of the sine20k
+bench in the CI run of 3db5212, so the bench's copy of that deck matches it.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | Limit |
 |---|---|---|---|---|---|---|
-| Agreement on the 20 kHz move (percentage points) | 0.734 | 0.752 | 1.11 | 0.771 | 0.302 | ≤ 2 |
-| Upper move at 20 kHz, model (% of αI_REF) | 4.98 | 4.92 | 6.78 | 5.08 | 3.9 |  |
+| Agreement on the 20 kHz move (percentage points) | 0.734 | 0.754 | 1.11 | 0.769 | 0.302 | ≤ 2 |
+| Upper move at 20 kHz, model (% of αI_REF) | 4.98 | 4.93 | 6.78 | 5.08 | 3.9 |  |
 | Lower move at 20 kHz, model (% of βI_REF) | 4.98 | 4.94 | 6.78 | 5.07 | 3.89 |  |
 | Upper move at 20 kHz, transistors (% of αI_REF) | 5.24 | 5.21 | 7.45 | 5.33 | 3.81 |  |
 | Lower move at 20 kHz, transistors (% of βI_REF) | 5.71 | 5.69 | 7.89 | 5.84 | 4.19 |  |
 | Code pairs with both trips | 4096 | 4096 | 4096 | 4096 | 4096 | ≥ 4096 |
-| Worst trip error over the pairs (% of I_REF) | 0.25 | 0.95 | 0.25 | 1.35 | 0.65 | ≤ 1.56 (own row) |
+| Worst trip error over the pairs (% of I_REF) | 0.35 | 1.45 | 0.35 | 1.55 | 0.75 | ≤ 1.56 (own row) |
 | Larger move at 50 kHz (% of αI_REF) | 12.5 | 12.4 | 17.1 | 12.8 | 9.67 | ≤ 10 (stretch) |
 | Larger move at 5 kHz (%) | 1.18 | 1.18 | 1.58 | 1.2 | 0.965 |  |
-| Larger move at 10 kHz (%) | 2.46 | 2.44 | 3.32 | 2.5 | 1.95 |  |
-| Larger move at 100 kHz (%) | 24.9 | 24.7 | 34.1 | 25.5 | 19.2 |  |
+| Larger move at 10 kHz (%) | 2.46 | 2.44 | 3.32 | 2.5 | 1.96 |  |
+| Larger move at 100 kHz (%) | 24.9 | 24.6 | 34.1 | 25.5 | 19.2 |  |
 | V'_BIAS (mV) | 271 | 207 | 232 | 336 | 316 |  |
 | A1 offset (mV) | 0.0416 | 0.309 | 0.0928 | -0.311 | 0.0193 |  |
 | A1 DC gain (dB) | 62.6 | 62.9 | 59.1 | 63.5 | 64.2 |  |
@@ -126,17 +131,24 @@ the CI run of 3db5212, so the bench's copy of that deck matches it.
 | A2 delay at 20 mV/us (ns) | 61.3 | 59.7 | 64.7 | 65 | 53.6 |  |
 | N2 slope of the 20 kHz sine (mV/us) | 11.4 | 9.8 | 18.3 | 13 | 6.94 |  |
 | A2 pole τ2 (ns) | 68.5 | 70.7 | 65.6 | 69.8 | 68.3 |  |
-| Ladder A, worst residual of the bit fit (LSB) | 0.0271 | 0.24 | 0.0463 | 0.181 | 0.0159 |  |
-| Ladder B, worst residual of the bit fit (LSB) | 0.028 | 0.243 | 0.053 | 0.18 | 0.0163 |  |
-| CPU time of the bench's ngspice runs (s) | 187 | 202 | 182 | 182 | 208 | about 240 |
+| κ_A (nA per unit) | 1.09 | 9.63 | 1.84 | -7.25 | 0.639 |  |
+| λ_A (nA per unit) | 1.12 | 9.76 | 2.12 | -7.26 | 0.648 |  |
+| Worst fit residual of the four ladder sweeps (LSB) | 0.000661 | 0.00274 | 0.00596 | 0.000205 | 0.00019 |  |
+| CPU time of the bench's ngspice runs (s) | 202 | 196 | 177 | 189 | 202 | about 240 |
 
 The model's moves run 0.2 to 0.7 points under the transistors' on the upper trip and 0.3 to 1.1
 points under on the lower one, at every corner but ff_cold. The gates and the ladder swap, which the
 model leaves out, account for about 0.2 points of that. The circuit's lower move is larger than its
-upper one, and the model, with one A2 delay for both directions, cannot show that. The worst trip
-error over the pairs comes from ladder B's feed at ff_hot (code 63 reads 1.014 uA) and from codes
-off the bit weights at ss_cold. At ff_cold the sine's N2 slope (6.9 mV/us) lies below the two ramps,
-so τ2 is extrapolated along the line in 1/slope.
+upper one, and the model, with one A2 delay for both directions, cannot show that. At ff_cold the
+sine's N2 slope (6.9 mV/us) lies below the two ramps, so τ2 is extrapolated along the line in
+1/slope.
+
+The worst trip error over the pairs is 1.55% of I_REF at ff_hot, against our own limit of 1.56%
+and a read-out step of 0.1%, so that row is met with no margin. There ladder B sources 1.4% more
+than its ideal at the top codes, and A1's offset (−0.31 mV) adds the sum-to-dump terms of both
+ladders (worst pair a = 38, b = 58, lower trip 15.5 nA beyond −59/64 uA). At ss_cold the same terms
+with the opposite sign give 1.45% (a = 18, b = 18). The note on A1's offset and the idle ladder's
+code has the cause.
 
 The 50 kHz stretch row is missed at every corner but ff_cold, as the architecture expects: it needs
 a total delay of at most 113 ns, and C_f/g1 + τ2 is 142 ns at tt and 195 ns at ss_hot. The move
@@ -144,9 +156,9 @@ grows in proportion to frequency from 5 to 100 kHz, as ε = 2πf·τ·(X_i/α)·
 
 The planted fault `feed_sink_width` (tests/faults/feed_sink_width.patch) draws one device of ladder
 A's feed sink in trip_bias 1.5 um wide instead of 2 um. Applied to a copy of the worktree, with
-`make netlists model` and the same command at tt, it gives a trip error of 5.65% of I_REF (the upper
-trip at code 63, and every upper trip 3.2 to 9.6% under its ideal), so model_trip_error fails, while
-agree_pp (0.73) and the pairs row still pass. Without the patch the row reads 0.25% at tt.
+`make netlists model` and the same command at tt, it gives a trip error of 5.75% of I_REF
+(the upper trip at code 63), so model_trip_error fails, while agree_pp and the pairs row still pass.
+Without the patch the row reads 0.35% at tt.
 
 ## What the model leaves out
 
