@@ -121,8 +121,8 @@ analog begin
   sb4 = level(V(b4, vss), half, logic_width);
   sb5 = level(V(b5, vss), half, logic_width);
 
-  // Both ladders conduct from N1 to vbuf in either state, and the readings were taken beside an
-  // idle ladder at idle_code, so that ladder's share is taken out again.
+  // Each ladder reading carries both ladders' sum-to-dump current and the idle ladder's bits. The
+  // readings were taken beside an idle ladder at idle_code, so that ladder enters as its move from there.
   qa = sum_dump(sa0, sa1, sa2, sa3, sa4, sa5);
   qb = sum_dump(sb0, sb1, sb2, sb3, sb4, sb5);
   qidle = sum_dump(idle_code & 1, idle_code >> 1 & 1, idle_code >> 2 & 1, idle_code >> 3 & 1,
@@ -137,6 +137,8 @@ analog begin
        + lb_beside_bit0 * (sa0 - (idle_code & 1)) + lb_beside_bit1 * (sa1 - (idle_code >> 1 & 1))
        + lb_beside_bit2 * (sa2 - (idle_code >> 2 & 1)) + lb_beside_bit3 * (sa3 - (idle_code >> 3 & 1))
        + lb_beside_bit4 * (sa4 - (idle_code >> 4 & 1)) + lb_beside_bit5 * (sa5 - (idle_code >> 5 & 1));
+
+  // reference current into the pin scales both ladders
   I(iref, vss) <+ V(iref, vss) / r_ref;
   scale = V(iref, vss) / (r_ref * i_ref);
   ia = alpha * i_ref * scale;

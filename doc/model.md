@@ -136,8 +136,8 @@ bench in the CI run of 3db5212, so the bench's copy of that deck matches it.
 | Worst fit residual of the four ladder sweeps (LSB) | 0.000661 | 0.00274 | 0.00596 | 0.000205 | 0.00019 |  |
 | CPU time of the bench's ngspice runs (s) | 202 | 196 | 177 | 189 | 202 | about 240 |
 
-The model's moves run 0.2 to 0.7 points under the transistors' on the upper trip and 0.3 to 1.1
-points under on the lower one, at every corner but ff_cold. The gates and the ladder swap, which the
+The model's moves run 0.2 to 0.7 points under the transistors' on the upper trip (0.1 over at
+ff_cold) and 0.3 to 1.1 points under on the lower one. The gates and the ladder swap, which the
 model leaves out, account for about 0.2 points of that. The circuit's lower move is larger than its
 upper one, and the model, with one A2 delay for both directions, cannot show that. At ff_cold the
 sine's N2 slope (6.9 mV/us) lies below the two ramps, so τ2 is extrapolated along the line in
@@ -167,10 +167,10 @@ Without the patch the row reads 0.35% at tt.
 - The decision hold-off is not modelled. The model's loop cannot give a runt, so it needs none.
 - The gates from cmp to the feed enables and the ladder swap are taken as instant. A trial run of A2
   with trip_steer and the core at tt (not part of the bench, because trip_steer's wake took 40 to
-  70 s of CPU there) put 3 to 7 ns between cmp and the feed enables, which is worth about 0.2 points of
-  move at 20 kHz.
+  70 s of CPU there) put 3 to 7 ns between cmp and the feed enables, which is worth about 0.2
+  points of move at 20 kHz.
 - A1's second pole, M1's nonlinearity at large N2 − N1, and A2's slowing at small overdrive beyond
-  its two-slope line are left out. M1 is linear in the model, so at the sine's peak N2 swings further
-  than in the circuit.
+  its two-slope line are left out. M1 is linear in the model, so N2's swing at the sine's peak is
+  not the circuit's.
 - Mismatch and noise are not modelled. The parameters come from the schematic blocks and the
   extracted core without mismatch.
