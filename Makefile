@@ -14,7 +14,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: plots crossings all netlists layout rules layout-plot generated test signoff check demo clean ladder-sweep flow rtl cosim
+.PHONY: plots crossings all netlists layout model rules layout-plot generated test signoff check demo clean ladder-sweep flow rtl cosim
 
 all: netlists
 
@@ -29,6 +29,13 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 build/xschem/trip_core.spice: xschem/trip_mocd.sch xschem/trip_mocd.sym
 
 layout: build/layout/trip_core.gds
+
+# the Verilog-A model of trip_top, for the model bench
+model: build/model/trip.osdi
+
+build/model/trip.osdi: model/trip.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 build/layout/trip_core.gds: layout/trip_core.tcl xschem/unit_cells.py
 	@rm -rf build/layout && mkdir -p build/layout
@@ -71,7 +78,7 @@ test:
 
 # The configurations run side by side, so the drawn core's runs fill the cores that the whole
 # circuit's last runs leave idle. Each one's output is printed when both are done.
-signoff: netlists layout cosim
+signoff: netlists layout cosim model
 	@mkdir -p build/logs && rm -f build/logs/*.rc build/logs/*.log; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
 	  (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc) & done; wait; \
 	status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \

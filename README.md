@@ -124,6 +124,7 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 | `crossings/` | configurations for `make crossings` |
 | `benches/` | ngspice decks, one per bench, and their shared fixtures |
 | `measure/` | Python measurement code that the benches call, and the datasheet plots |
+| `model/` | the Verilog-A model of trip_top (`make model` compiles it with OpenVAF) and the model bench's script and decks |
 | `tests/` | pytest for the measurement code and the kit-rule script, with inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations (`trip`, kind models; `trip_core`, kind analog), the locked limits (a copy, never edited) and the pending list |
 | `model/` | the Verilog-A model of the trigger and its command bench |
