@@ -68,6 +68,53 @@ def netlist_words(label):
     return label
 
 
+# the model's parameters, as the model bench prints them at each corner
+MODEL_FIGURES = [
+    ("vbuf_mv", "V'_BIAS (mV)"),
+    ("a1_offset_mv", "A1 offset (mV)"),
+    ("a1_gain_db", "A1 DC gain (dB)"),
+    ("a1_gbw_mhz", "A1 gain-bandwidth (MHz)"),
+    ("g1_us", "g1 (uS)"),
+    ("cf_pf", "C_f (pF)"),
+    ("loop_tau_ns", "C_f/g1 (ns)"),
+    ("a2_offset_mv", "A2 offset (mV)"),
+    ("a2_tau_ns", "A2 pole at the sine's N2 slope (ns)"),
+    ("ladder_a_fit_lsb", "Ladder A fit, worst residual (LSB)"),
+    ("ladder_b_fit_lsb", "Ladder B fit, worst residual (LSB)"),
+    ("upper_move_pct", "Upper move at 20 kHz, model (% of αI_REF)"),
+    ("top_upper_move_pct", "Upper move at 20 kHz, transistors (% of αI_REF)"),
+    ("lower_move_pct", "Lower move at 20 kHz, model (% of βI_REF)"),
+    ("top_lower_move_pct", "Lower move at 20 kHz, transistors (% of βI_REF)"),
+    ("agree_pp", "Agreement (points)"),
+    ("trip_error_pct", "Worst trip error over 4096 pairs (% of I_REF)"),
+    ("open50k_pct", "Move at 50 kHz (% of αI_REF)"),
+]
+
+
+def model_table(spec):
+    """Parameters and figures of the model bench at each corner, from its run logs."""
+    logs = {corner: spec / "model" / corner / "run.log" for corner in CORNERS}
+    if not any(log.exists() for log in logs.values()):
+        return
+    printed = {}
+    for corner, log in logs.items():
+        printed[corner] = {}
+        if log.exists():
+            for line in log.read_text().splitlines():
+                parts = line.split(" = ")
+                if len(parts) == 2:
+                    try:
+                        printed[corner][parts[0].strip()] = float(parts[1])
+                    except ValueError:
+                        pass
+    print()
+    print("| Model | " + " | ".join(CORNERS) + " |")
+    print("|---|" + "---|" * len(CORNERS))
+    for name, words in MODEL_FIGURES:
+        cells = [f"{printed[corner][name]:.3g}" if name in printed[corner] else "" for corner in CORNERS]
+        print(f"| {words} | " + " | ".join(cells) + " |")
+
+
 def main(argv):
     path = argv[1] if len(argv) > 1 else "build/signoff/trip/spec/values.csv"
     found = defaultdict(list)
@@ -95,6 +142,7 @@ def main(argv):
     for row, name, limit in LOGIC_ROWS:
         values = [value for (found_row, _), listed in found.items() if found_row == row for value in listed]
         print(f"| {name} | {values[0]:.4g} | {limit} |" if values else f"| {name} | | {limit} |")
+    model_table(Path(path).parent)
 
 
 if __name__ == "__main__":
