@@ -198,8 +198,6 @@ The picture is made by `make layout-plot` from the GDS that `make layout` draws.
   1.08 V it sinks only about 0.42 of what it sinks at ff_hot, and about 10 nA stays on N1 at codes
   63/63 (trip error 1.06 % in a review run there). After each wake its node settles over a few
   microseconds and sinks a few nA extra from N1, towards out low.
-- The loop bench at ss_cold code 0 and the innoise bench at ss_cold reach their operating points
-  only through ngspice's transient fallback.
 - After a fast supply ramp, a pd released within about 5 us of vdd settling can see a wake hold of up
   to 8.8 us. Hold pd high for 20 us after power-up.
 - A supply step of more than about 40 mV in under 1 us during the wake hold restarts it.
@@ -208,4 +206,12 @@ The picture is made by `make layout-plot` from the GDS that `make layout` draws.
 - The two regulating amplifiers in trip_bias take their tail current from a long PMOS whose gate is
   on pd, not from I_REF. Their current sets only their speed, but the block is not biased from I_REF
   alone as the plan intended.
-- The Verilog-A model and the control logic (trip_ctrl) are not built.
+- A1's systematic offset reaches ±0.31 mV at ss_cold and ff_hot (the plan allowed 0.2 mV). Through
+  the ladders' sum-to-dump conductance it is the largest part of the trip error there, and the
+  model's worst trip error over the 4096 pairs at ff_hot sits close to 1 LSB.
+- In test mode TEST_RESULT is taken as READY rises, and `out` always wakes low, so it reads ladder
+  A's trip directly. To find ladder B's trip the tester raises the input above the upper trip after
+  each step and reads DECISION.
+- The model has one A2 delay for both directions and takes the gates and the ladder swap as
+  instant, so its moves run up to about 1 point under the transistors'. Its 50 kHz move (a stretch
+  goal of 10 %) is missed at every corner but ff_cold, as the delay budget predicts.
