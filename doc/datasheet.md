@@ -207,8 +207,9 @@ The picture is made by `make layout-plot` from the GDS that `make layout` draws.
   on pd, not from I_REF. Their current sets only their speed, but the block is not biased from I_REF
   alone as the plan intended.
 - A1's systematic offset reaches ±0.31 mV at ss_cold and ff_hot (the plan allowed 0.2 mV). Through
-  the ladders' sum-to-dump conductance it is the largest part of the trip error there, and the
-  model's worst trip error over the 4096 pairs at ff_hot sits close to 1 LSB.
+  the ladders' sum-to-dump conductance it adds to the trip error there, as does ladder B's feed,
+  1.4 % high at ff_hot, so the model's worst trip error over the 4096 pairs at ff_hot sits close to
+  1 LSB.
 - In test mode TEST_RESULT is taken as READY rises, and `out` always wakes low, so it reads ladder
   A's trip directly. To find ladder B's trip the tester raises the input above the upper trip after
   each step and reads DECISION.
