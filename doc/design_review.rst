@@ -397,7 +397,7 @@ one corner each. The dnl bench and the receiver change were not part of that rev
      - minor
      - The receivers' pull-up pairs are 0.6 um wide. innoise at ss_cold still fell back, and
        later so did loop at ss_cold code 0. A keeper weak enough not to fold the path restores
-       nothing, so the code receivers now have none, and a high first output sits a subthreshold
-       diode drop under vdd. Every loop and innoise operating point then converged by gmin
-       stepping at all five corners (signoff sim runs, note on the loop operating point).
+       nothing, so the code receivers' keepers gave way to a long PMOS gated by the code input,
+       which is in no loop and restores the full level. The loop and innoise operating points
+       converge by gmin stepping (signoff sim runs, note on the loop operating point).
      - loop and innoise at every corner (signoff prints no transient-fallback note)

@@ -33,10 +33,10 @@ def enable(name, a, partner, y, wn=None, wp=None):
             nmos(f"N{name}D", y, "pd", "vss", wn)]
 def rx_nor(name, a, y):
     top, mid = f"{name.lower()}_s", f"{name.lower()}_m"
-    # No keeper: its loop through the second NOR folded the operating point's gmin path at some
-    # corner and code whatever its size. A high output sits a subthreshold diode drop under vdd.
+    # The restorer PR is gated by the input, not by the second NOR: a keeper in that loop folded the
+    # operating point's gmin path whatever its size. At an input 0.24 V under vdd PR leaks under 1 nA.
     return [pmos(f"P{name}D", top, top, "vdd", 0.6, 1.0), pmos(f"P{name}A", mid, a, top, 0.6, 1.0),
-            pmos(f"P{name}B", y, "pd", mid, 0.3, 0.5),
+            pmos(f"P{name}R", mid, a, "vdd", 0.15, 4.0), pmos(f"P{name}B", y, "pd", mid, 0.3, 0.5),
             nmos(f"N{name}A", y, a, "vss"), nmos(f"N{name}B", y, "pd", "vss")]
 def xor2(name, a, b, y):
     an, bn, pu = f"{name.lower()}_an", f"{name.lower()}_bn", f"{name.lower()}_pu"

@@ -140,3 +140,18 @@ under 0.01 degree from the runs with the 4 um keepers (A1 worst 62.47 degrees at
 bias reference 59.35 at ff_cold code 0). innoise read 12.05 nA at ss_cold and 21.58 nA at ff_cold.
 `signoff sim signoff/trip.toml wake --corner ss_cold` read 2.686 us and `supply --corner ff_hot`
 read 46.2 nA in power-down and 52.3 uA active.
+
+## A restorer on the input
+
+The CI run of 6aa8bbd showed what the keeper-less receivers cost. A high first output there crept
+toward vdd on the diode's subthreshold current after every wake, and with chgtol=1e-16 the step
+control followed that slow node: func took 328 s at tt (150 s before) and 350 s at ff_cold, and noisy
+at ff_cold stopped with "timestep too small" at the release of pd. Each receiver now has a long
+PMOS (0.15/4 um) from vdd to the pair's output node with its gate on the code input itself. It is not
+in a loop, so the operating point's path has no fold, and it pulls a low input's output fully to vdd.
+With the input at dvdd, 0.24 V under vdd at ff_hot, it leaks under 1 nA, and in power-down the node
+it pulls up has no path to vss.
+
+Runs after the change, `signoff sim signoff/trip.toml BENCH --corner CORNER --samples 0`: loop at
+ss_cold code 0 and ff_hot code 31 converged with no transient fallback and the same margins, noisy at
+ff_cold ran through (no extra edges, 212 s), and func at tt took 151 s with no wrong edges.
