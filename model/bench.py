@@ -173,6 +173,10 @@ def moves(runner, name):
 
 
 def main():
+    # --map: the block runs, the fit and the 4096 pairs alone, a short bench for the planted fault
+    map_only = sys.argv[1:] == ["--map"]
+    if sys.argv[1:] and not map_only:
+        fail(f"unknown arguments {' '.join(sys.argv[1:])}")
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -190,14 +194,14 @@ def main():
 
     try:
         # the whole circuit runs beside the block runs and the model
-        top = runner.start(runner.deck("sine_top.sp", "sine_top"))
+        top = None if map_only else runner.start(runner.deck("sine_top.sp", "sine_top"))
         parameters = block_parameters(runner)
         model_card(parameters, folder / "model_parameters.spice")
 
         pairs = runner.start(runner.deck("pairs.sp", "pairs", COARSE=COARSE, FAR=FAR, STEP=STEP,
                                          HALF_WINDOW=HALF_WINDOW, POINTS=COARSE + round(2 * HALF_WINDOW / STEP) + 1))
         model_moves = {}
-        for frequency in FREQUENCIES:
+        for frequency in [] if map_only else FREQUENCIES:
             name = f"sine_model_{frequency / 1e3:g}k"
             stop = SINE_START + PERIODS / frequency
             runner.run(runner.deck("sine_model.sp", name, NAME=name, FREQUENCY=f"{frequency:g}",
@@ -206,11 +210,17 @@ def main():
         trips = model.pair_trips(runner.finish(pairs), COARSE, STEP, HALF_WINDOW)
         count, error = model.pair_figures(trips)
 
-        runner.finish(top)
-        top_moves = moves(runner, "sine_top")
-        agree = model.agreement(model_moves[20e3], top_moves)
+        if not map_only:
+            runner.finish(top)
+            top_moves = moves(runner, "sine_top")
+            agree = model.agreement(model_moves[20e3], top_moves)
     except trip.MeasureError as error:
         fail(str(error))
+
+    if map_only:
+        print(f"pairs = {count:.6g}")
+        print(f"trip_error_pct = {error:.6g}")
+        return
 
     # maps for the datasheet
     with open(folder / "model_pairs.csv", "w") as handle:
