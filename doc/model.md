@@ -98,6 +98,10 @@ window, does not count as a pair. The bench also prints every fitted parameter, 
 model (`upper_move_pct`, `lower_move_pct`) and of the transistors (`top_upper_move_pct`,
 `top_lower_move_pct`), and the CPU time of its ngspice runs (`cpu_s`).
 
+The bench `modelmap` runs the same script with `--map`: the block runs, the fit and the 4096 pairs
+without any sine, in about 47 s of CPU at tt against about 200 s. The row `model_trip_error` reads its
+`trip_error_pct`, so the planted fault, which reruns that row at every corner, stays short.
+
 ## Results
 
 The figures below come from `signoff sim signoff/trip.toml model --corner CORNER --samples 0`, run
@@ -158,7 +162,8 @@ The planted fault `feed_sink_width` (tests/faults/feed_sink_width.patch) draws o
 A's feed sink in trip_bias 1.5 um wide instead of 2 um. Applied to a copy of the worktree, with
 `make netlists model` and the same command at tt, it gives a trip error of 5.75% of I_REF
 (the upper trip at code 63), so model_trip_error fails, while agree_pp and the pairs row still pass.
-Without the patch the row reads 0.35% at tt.
+Without the patch the row reads 0.35% at tt. `signoff sim signoff/trip.toml modelmap --corner tt`
+on such a copy reads the same 5.75%.
 
 ## What the model leaves out
 
