@@ -398,6 +398,8 @@ one corner each. The dnl bench and the receiver change were not part of that rev
      - The receivers' pull-up pairs are 0.6 um wide. innoise at ss_cold still fell back, and
        later so did loop at ss_cold code 0. A keeper weak enough not to fold the path restores
        nothing, so the code receivers' keepers gave way to a long PMOS gated by the code input,
-       which is in no loop and restores the full level. The loop and innoise operating points
-       converge by gmin stepping (signoff sim runs, note on the loop operating point).
-     - loop and innoise at every corner (signoff prints no transient-fallback note)
+       which is in no loop and restores the full level. Every loop operating point converges by
+       gmin stepping (signoff sim runs, note on the loop operating point). innoise at ss_cold, whose
+       input sits inside the hysteresis, still reaches its point through the transient fallback,
+       now by a fold in the wake-hold and hold-off timers; its figure is unchanged.
+     - loop at every corner (signoff prints no transient-fallback note for it)

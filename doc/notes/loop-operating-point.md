@@ -155,3 +155,12 @@ it pulls up has no path to vss.
 Runs after the change, `signoff sim signoff/trip.toml BENCH --corner CORNER --samples 0`: loop at
 ss_cold code 0 and ff_hot code 31 converged with no transient fallback and the same margins, noisy at
 ff_cold ran through (no extra edges, 212 s), and func at tt took 151 s with no wrong edges.
+
+innoise at ss_cold fell back again with the restorer in place (`signoff sim signoff/trip.toml innoise
+--corner ss_cold`), while innoise at the other four corners and all fifteen loop runs converged. Its
+input (+0.3 uA at code 31) lies inside the hysteresis, and `op` runs with `.option gshunt` on both
+sides of the stall (5e-8 and 4.5e-8 S) showed the wake-hold timer (ihold), the hold-off timer
+(off_lo), their detectors and the switch drivers on vgl moving there, not the receivers. Nodesets on
+ihold and off_lo did not help, since ngspice drops them once gmin stepping starts. The figure is the
+same as from the converged point of the keeper-less receivers (12.056 against 12.052 nA), and no mend
+was tried beyond these runs.
