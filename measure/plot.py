@@ -155,7 +155,7 @@ def moves(path, png):
     import matplotlib.pyplot as plt
 
     table = read_csv(path, ["frequency_khz", "upper_pct", "lower_pct"])
-    log = Path(path).parent / "run.log"
+    log = Path(path).parent / "command.log"
     top = (printed(log, "top_upper_move_pct"), printed(log, "top_lower_move_pct"))
     figure, axis = plt.subplots(figsize=(5, 3.2), dpi=110)
     axis.plot(table["frequency_khz"], table["upper_pct"], marker="o", color="tab:blue", label="model, upper trip")

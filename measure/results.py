@@ -59,6 +59,10 @@ LOGIC_ROWS = [
 ]
 
 
+def number(value):
+    return f"{value:.0f}" if value == int(value) and abs(value) < 1e6 else f"{value:.3g}"
+
+
 def netlist_words(label):
     """signoff calls a mixed run schematic; say which cells come from a layout."""
     config = tomllib.loads((Path(__file__).resolve().parent.parent / "signoff" / "trip.toml").read_text())
@@ -93,7 +97,7 @@ MODEL_FIGURES = [
 
 def model_table(spec):
     """Parameters and figures of the model bench at each corner, from its run logs."""
-    logs = {corner: spec / "model" / corner / "run.log" for corner in CORNERS}
+    logs = {corner: spec / "model" / corner / "command.log" for corner in CORNERS}
     if not any(log.exists() for log in logs.values()):
         return
     printed = {}
@@ -133,7 +137,7 @@ def main(argv):
         cells = []
         for corner in CORNERS:
             values = found.get((row, corner))
-            cells.append(f"{worst(values):.3g}" if values else "")
+            cells.append(number(worst(values)) if values else "")
         source = SOURCES.get(row) or ", ".join(netlist_words(label) for label in sorted(netlists[row]))
         print(f"| {name} | " + " | ".join(cells) + f" | {limit} | {source} |")
     print()

@@ -33,7 +33,7 @@ def test_garbled_or_missing_csv_fails(tmp_path):
 
 
 def test_printed_figure_found_and_missing_fails(tmp_path):
-    log = tmp_path / "run.log"
+    log = tmp_path / "command.log"
     log.write_text("top_upper_move_pct = 5.25\ntop_lower_move_pct = 6.5\n")
     assert plot.printed(log, "top_lower_move_pct") == 6.5
     assert plot.printed(log, "top_upper_move_pct") == 5.25

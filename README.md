@@ -35,7 +35,7 @@ simulated from its extraction in every whole-circuit bench.
 Worst value at each corner. The core (both ladders, their feed switches and M1) is simulated from its
 extracted layout (capacitance only) in every whole-circuit bench, and the other blocks from their
 schematics with estimated wire loads between blocks. The figures come from `signoff run
-signoff/trip.toml`, run by `.ci/run` (`make check`) in a fresh clone of commit 3db5212, and the
+signoff/trip.toml`, run by `.ci/run` (`make check`) in a fresh clone of commit 18da524, and the
 table was made from that run's values with `python3 measure/results.py`. Corners: tt (1.20 V, 27 C),
 ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C), ff_cold (1.32 V, -40 C).
 
@@ -44,14 +44,14 @@ ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C), ff_cold (
 | Wrong edges, whole circuit | 0 | 0 | 0 | 0 | 0 | 0 | trip_core extracted, other blocks schematic |
 | Hysteresis width error (% of I_REF) | 0.208 | 0.142 | 0.174 | 0.634 | 0.433 | ±3 | trip_core extracted, other blocks schematic |
 | Centre shift, sigma of 30 samples (% of I_REF) | 1.79 |  |  |  |  | 4 | trip_core extracted, other blocks schematic |
-| Ladder A worst DNL (LSB) | 0.0579 | 0.207 | 0.0654 | 0.116 | 0.0631 | 0.5 | trip_core extracted, other blocks schematic |
-| Ladder B worst DNL (LSB) | 0.0187 | 0.201 | 0.042 | 0.118 | 0.00383 | 0.5 | trip_core extracted, other blocks schematic |
+| Ladder A worst DNL (LSB) | 0.058 | 0.207 | 0.0654 | 0.116 | 0.0633 | 0.5 | trip_core extracted, other blocks schematic |
+| Ladder B worst DNL (LSB) | 0.0187 | 0.201 | 0.042 | 0.118 | 0.0038 | 0.5 | trip_core extracted, other blocks schematic |
 | Upper trip move at 20 kHz (% of αI_REF) | 5.24 | 5.21 | 7.45 | 5.33 | 3.81 | 10 | trip_core extracted, other blocks schematic |
 | Lower trip move at 20 kHz (% of βI_REF) | 5.71 | 5.69 | 7.89 | 5.84 | 4.19 | 10 | trip_core extracted, other blocks schematic |
-| Wake to a correct decision (us) | 2.27 | 2.68 | 2.6 | 1.96 | 1.87 | 5 | trip_core extracted, other blocks schematic |
-| Wake at 0.9 of a trip (us) | 2.81 | 2.22 | 3.14 | 2.49 | 2.2 | 5 (own row) | trip_core extracted, other blocks schematic |
+| Wake to a correct decision (us) | 2.28 | 2.68 | 2.6 | 1.96 | 1.87 | 5 | trip_core extracted, other blocks schematic |
+| Wake at 0.9 of a trip (us) | 2.81 | 2.22 | 3.14 | 2.49 | 2.19 | 5 (own row) | trip_core extracted, other blocks schematic |
 | Active supply current (uA) | 47.3 |  |  |  |  | 80 at tt | trip_core extracted, other blocks schematic |
-| Power-down current (nA) |  |  |  | 47.5 |  | 100 at ff_hot | trip_core extracted, other blocks schematic |
+| Power-down current (nA) |  |  |  | 46.9 |  | 100 at ff_hot | trip_core extracted, other blocks schematic |
 | A1 loop phase margin, worst code (deg) | 70.9 | 77 | 78.8 | 65.9 | 62.5 | ≥ 50 | trip_core extracted, other blocks schematic |
 | Buffer phase margin, worst code (deg) | 84.1 | 93.4 | 86.3 | 74.7 | 83.7 | ≥ 50 | trip_core extracted, other blocks schematic |
 | Ladder A feed sink V_DS (mV) | 221 | 165 | 167 | 278 | 278 | ≥ 100 (own row) | trip_core extracted, other blocks schematic |
@@ -63,6 +63,13 @@ ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C), ff_cold (
 | Extra edges, noisy slow crossings | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
 | Edges before the input, after a supply ramp | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
 | First trips after a supply ramp, error (LSB) | 0.171 | 0.49 | 0.276 | 0.513 | 0.292 | 1 (own row) | trip_core extracted, other blocks schematic |
+| First trips after a code write by trip_ctrl, error (LSB) | 0.2 | 0.618 | 0.305 | 0.282 | 0.263 | 1 (own row) | trip_core extracted, other blocks schematic |
+| Wrong edges with trip_ctrl in the loop | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
+| Code changes while awake, trip_ctrl in the loop | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
+| Model against transistors, 20 kHz trip move (points) | 0.734 | 0.754 | 1.11 | 0.769 | 0.302 | 2 | model and transistors (trip_core extracted) |
+| Code pairs swept by the model | 4096 | 4096 | 4096 | 4096 | 4096 | 4096 | model |
+| Worst trip error of the model over 4096 pairs (% of I_REF) | 0.35 | 1.45 | 0.35 | 1.55 | 0.75 | 1.56 (own row) | model |
+| Trip move at 50 kHz, model (% of αI_REF) | 12.5 | 12.4 | 17.1 | 12.8 | 9.67 | 10 (stretch) | model |
 
 The drawn core on its own (`signoff run signoff/trip_core.toml`, same run) is clean in DRC and LVS,
 covers 6651 um², and its worst DNL over the 64 codes of either ladder, with the sum and dump lines
@@ -71,12 +78,10 @@ median of 0.150 LSB, a maximum of 0.320 LSB and 0.354 LSB at 3 sigma (limit 0.5)
 
 ![Hysteresis loop at tt](doc/plots/hysteresis_tt.png)
 
-The loop above is the hyst bench at tt from the same run (`python3 measure/plot.py hysteresis`).
-That run of
-signoff/trip.toml ended SIGNOFF OPEN: every row is met except those of the Verilog-A model and the
-control logic, which are not built. signoff noted that the loop bench at ss_cold code 0 and innoise at
-ss_cold reached their operating points only through ngspice's transient fallback (an open item).
-The trip_core run ended SIGNOFF PASS.
+The loop above is the hyst bench at tt from the same run (`make plots`). That run of
+signoff/trip.toml ended SIGNOFF PASS, with the stretch row of the model's 50 kHz move printed as
+missed, and signoff noted that the innoise bench at ss_cold reached its operating point through
+ngspice's transient fallback. The trip_core run ended SIGNOFF PASS.
 `signoff/pending` has every open item with its figure and reason, and `make check` prints it.
 
 ## Ports
@@ -103,9 +108,10 @@ Outside CI, `make crossings` runs each block's shortest bench at the crossings o
 writes doc/crossings.md, and `make layout` draws the core into build/layout.
 
 `make check` is the test command, and `.ci/run` installs what it uses and calls it. On 8 cores the
-whole `make check` took 1,688 s in the run of 3db5212 (the signoff run of signoff/trip.toml 1,339 s
-of it), against a target of 30 minutes. The hyst bench with its 30 mismatch samples, dnl and wake
-take most of it.
+whole `make check` took 1,951 s in the run of 18da524 (the signoff run of signoff/trip.toml 1,758 s
+of spec and 177 s of faults, with signoff/trip_core.toml beside it), above the target of 30
+minutes. The benches of the model (model, modelmap) and of the control logic (rtl, cosim, flow) added
+about four minutes to the 1,688 s of the run before them. This is an open item in signoff/pending.
 
 The project needs `signoff`, the sign-off command installed on the machine, as well as ngspice 45
 (with d_cosim and its Icarus shim), xschem, Magic, netgen, KLayout with its Python module
@@ -127,7 +133,6 @@ signed off. SIGNOFF OPEN means that everything that failed is on the pending lis
 | `model/` | the Verilog-A model of trip_top (`make model` compiles it with OpenVAF) and the model bench's script and decks |
 | `tests/` | pytest for the measurement code and the kit-rule script, with inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the configurations (`trip`, kind models; `trip_core`, kind analog), the locked limits (a copy, never edited) and the pending list |
-| `model/` | the Verilog-A model of the trigger and its command bench |
 | `rtl/` | trip_ctrl, the control logic in SystemVerilog |
 | `tb/` | the logic's testbench around a behavioural trip_top, its reset test, and the host used by the cosim bench |
 | `flow/` | the script and constraints that take trip_ctrl through the stock OpenROAD flow |

@@ -119,10 +119,23 @@ TEST_LADDER names by one, through the same pd pulse, and STATUS.TEST_RESULT take
 READY rises again. A tester holds a known input current and reads the code at which the decision
 flips, which measures that ladder's trip point code by code.
 
+The logic's own figures from the same CI run: the testbench around a behavioural trip_top, the reset
+test in Icarus, and the stock OpenROAD flow, timed at the slow (1.08 V, 125 °C) and fast (1.32 V,
+−40 °C) standard-cell corners with a 5 % derate.
+
+| Control logic | Value | Limit |
+|---|---|---|
+| Failures of the logic testbench | 0 | 0 |
+| Outputs unknown after reset (Icarus) | 0 | 0 |
+| Routing violations after the stock flow | 0 | 0 |
+| Worst setup slack, slow and fast corners, 5 % derate (ns) | 58.53 | ≥ 0 |
+| Worst hold slack, slow and fast corners, 5 % derate (ns) | 0.098 | ≥ 0 |
+
 ## Characteristics
 
 Worst value at each corner from `signoff run signoff/trip.toml` as run by `.ci/run` in a fresh clone
-of commit 3db5212 (table by `python3 measure/results.py`). The core is simulated from its extracted
+of commit 18da524 (table by `python3 measure/results.py`, plots by `make plots` with RUN set to that
+run's spec folder). The core is simulated from its extracted
 layout and the other blocks from their schematics, as the last column says.
 
 | Figure | tt | ss_cold | ss_hot | ff_hot | ff_cold | Limit | Netlist |
@@ -130,14 +143,14 @@ layout and the other blocks from their schematics, as the last column says.
 | Wrong edges, whole circuit | 0 | 0 | 0 | 0 | 0 | 0 | trip_core extracted, other blocks schematic |
 | Hysteresis width error (% of I_REF) | 0.208 | 0.142 | 0.174 | 0.634 | 0.433 | ±3 | trip_core extracted, other blocks schematic |
 | Centre shift, sigma of 30 samples (% of I_REF) | 1.79 |  |  |  |  | 4 | trip_core extracted, other blocks schematic |
-| Ladder A worst DNL (LSB) | 0.0579 | 0.207 | 0.0654 | 0.116 | 0.0631 | 0.5 | trip_core extracted, other blocks schematic |
-| Ladder B worst DNL (LSB) | 0.0187 | 0.201 | 0.042 | 0.118 | 0.00383 | 0.5 | trip_core extracted, other blocks schematic |
+| Ladder A worst DNL (LSB) | 0.058 | 0.207 | 0.0654 | 0.116 | 0.0633 | 0.5 | trip_core extracted, other blocks schematic |
+| Ladder B worst DNL (LSB) | 0.0187 | 0.201 | 0.042 | 0.118 | 0.0038 | 0.5 | trip_core extracted, other blocks schematic |
 | Upper trip move at 20 kHz (% of αI_REF) | 5.24 | 5.21 | 7.45 | 5.33 | 3.81 | 10 | trip_core extracted, other blocks schematic |
 | Lower trip move at 20 kHz (% of βI_REF) | 5.71 | 5.69 | 7.89 | 5.84 | 4.19 | 10 | trip_core extracted, other blocks schematic |
-| Wake to a correct decision (us) | 2.27 | 2.68 | 2.6 | 1.96 | 1.87 | 5 | trip_core extracted, other blocks schematic |
-| Wake at 0.9 of a trip (us) | 2.81 | 2.22 | 3.14 | 2.49 | 2.2 | 5 (own row) | trip_core extracted, other blocks schematic |
+| Wake to a correct decision (us) | 2.28 | 2.68 | 2.6 | 1.96 | 1.87 | 5 | trip_core extracted, other blocks schematic |
+| Wake at 0.9 of a trip (us) | 2.81 | 2.22 | 3.14 | 2.49 | 2.19 | 5 (own row) | trip_core extracted, other blocks schematic |
 | Active supply current (uA) | 47.3 |  |  |  |  | 80 at tt | trip_core extracted, other blocks schematic |
-| Power-down current (nA) |  |  |  | 47.5 |  | 100 at ff_hot | trip_core extracted, other blocks schematic |
+| Power-down current (nA) |  |  |  | 46.9 |  | 100 at ff_hot | trip_core extracted, other blocks schematic |
 | A1 loop phase margin, worst code (deg) | 70.9 | 77 | 78.8 | 65.9 | 62.5 | ≥ 50 | trip_core extracted, other blocks schematic |
 | Buffer phase margin, worst code (deg) | 84.1 | 93.4 | 86.3 | 74.7 | 83.7 | ≥ 50 | trip_core extracted, other blocks schematic |
 | Ladder A feed sink V_DS (mV) | 221 | 165 | 167 | 278 | 278 | ≥ 100 (own row) | trip_core extracted, other blocks schematic |
@@ -149,6 +162,13 @@ layout and the other blocks from their schematics, as the last column says.
 | Extra edges, noisy slow crossings | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
 | Edges before the input, after a supply ramp | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
 | First trips after a supply ramp, error (LSB) | 0.171 | 0.49 | 0.276 | 0.513 | 0.292 | 1 (own row) | trip_core extracted, other blocks schematic |
+| First trips after a code write by trip_ctrl, error (LSB) | 0.2 | 0.618 | 0.305 | 0.282 | 0.263 | 1 (own row) | trip_core extracted, other blocks schematic |
+| Wrong edges with trip_ctrl in the loop | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
+| Code changes while awake, trip_ctrl in the loop | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
+| Model against transistors, 20 kHz trip move (points) | 0.734 | 0.754 | 1.11 | 0.769 | 0.302 | 2 | model and transistors (trip_core extracted) |
+| Code pairs swept by the model | 4096 | 4096 | 4096 | 4096 | 4096 | 4096 | model |
+| Worst trip error of the model over 4096 pairs (% of I_REF) | 0.35 | 1.45 | 0.35 | 1.55 | 0.75 | 1.56 (own row) | model |
+| Trip move at 50 kHz, model (% of αI_REF) | 12.5 | 12.4 | 17.1 | 12.8 | 9.67 | 10 (stretch) | model |
 
 The centre shift is the sigma of 30 fixed-seed mismatch samples at tt. The dnl bench reads each
 ladder at its trip points, at codes 0, 1 to 32 and the checks 31 and 63, and builds the 64 levels from
@@ -161,10 +181,61 @@ a maximum of 0.320 and 0.354 LSB at 3 sigma, from `signoff run signoff/trip_core
 
 ![Hysteresis loop at tt, alpha = beta = 1/2](plots/hysteresis_tt.png)
 
+Each ladder's DNL against code at tt, from the dnl bench of the same run (the 64 levels rebuilt from
+its readings at nine codes):
+
+![DNL of ladders A and B against code at tt](plots/ladders_dnl_tt.png)
+
+A wake at tt from the wake bench of the same run, with the input held at +1.5 I_REF. `out` stays low
+through the wake hold and rises at the first decision, about 2.3 us after pd falls:
+
+![Wake from power-down at tt](plots/wake_tt.png)
+
+## Behavioural model
+
+`model/trip.va` is a Verilog-A model of the whole trigger for runs that would take too long on
+transistors, such as all 4096 code pairs or the trip move over frequency. It has no events and no
+stored state: A1 is one pole, M1 and C_f close its loop, A2 is a pole and a steep tanh decision, and
+the decision steers two ladder currents, each an offset, six bit weights and a sum-to-dump term. Its
+parameters are fitted at each corner from block runs of the transistor circuit with the core
+extracted, and doc/model.md gives its equations. The model bench then runs the model and the
+transistors on the sine20k bench's stimulus and compares their trip moves.
+
+The model bench fits these parameters at each corner and prints the figures below, from the same
+CI run (`python3 measure/results.py`). The moves are at α = β = 1/2, peak 1.5·I_REF.
+
+| Model | tt | ss_cold | ss_hot | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| V'_BIAS (mV) | 271 | 207 | 232 | 336 | 316 |
+| A1 offset (mV) | 0.0416 | 0.309 | 0.0928 | -0.311 | 0.0193 |
+| A1 DC gain (dB) | 62.6 | 62.9 | 59.1 | 63.5 | 64.2 |
+| A1 gain-bandwidth (MHz) | 41.8 | 47.7 | 33 | 36.9 | 60.9 |
+| g1 (uS) | 15.6 | 18.1 | 9.73 | 13.7 | 25.6 |
+| C_f (pF) | 1.15 | 1.26 | 1.26 | 1.03 | 1.03 |
+| C_f/g1 (ns) | 73.5 | 69.5 | 130 | 75.5 | 40.3 |
+| A2 offset (mV) | 0.0459 | 0.0566 | 0.0641 | -0.00814 | 0.0331 |
+| A2 pole at the sine's N2 slope (ns) | 68.5 | 70.7 | 65.6 | 69.8 | 68.3 |
+| Ladder A fit, worst residual (LSB) | 0.000661 | 0.00274 | 0.00596 | 0.000205 | 0.00019 |
+| Ladder B fit, worst residual (LSB) | 4.82e-05 | 7.48e-05 | 8.49e-05 | 0.000202 | 3.75e-05 |
+| Upper move at 20 kHz, model (% of αI_REF) | 4.98 | 4.93 | 6.78 | 5.08 | 3.9 |
+| Upper move at 20 kHz, transistors (% of αI_REF) | 5.24 | 5.21 | 7.45 | 5.33 | 3.81 |
+| Lower move at 20 kHz, model (% of βI_REF) | 4.98 | 4.94 | 6.78 | 5.07 | 3.89 |
+| Lower move at 20 kHz, transistors (% of βI_REF) | 5.71 | 5.69 | 7.89 | 5.84 | 4.19 |
+| Agreement (points) | 0.734 | 0.754 | 1.11 | 0.769 | 0.302 |
+| Worst trip error over 4096 pairs (% of I_REF) | 0.35 | 1.45 | 0.35 | 1.55 | 0.75 |
+| Move at 50 kHz (% of αI_REF) | 12.5 | 12.4 | 17.1 | 12.8 | 9.67 |
+
+The map below is the model's trip error over all 4096 pairs at tt, and the plot after it the
+model's trip move against frequency at α = β = 1/2 with the transistors' at 20 kHz.
+
+![Trip error of the model over the 4096 code pairs at tt](plots/model_map_tt.png)
+
+![Trip move against frequency, model and transistors, tt](plots/model_moves_tt.png)
+
 ## Area
 
 The drawn core covers 6651 um² (122.5 um by 54.3 um), from signoff's trip_core.area_um2 in the CI run of
-commit 3db5212. More than half of it is the bank of Metal2 tracks below the array, one track per net.
+commit 18da524. More than half of it is the bank of Metal2 tracks below the array, one track per net.
 
 The other analog blocks are not drawn. `python3 measure/area.py` estimates each from its netlist:
 every transistor and resistor with its contacts and ends, doubled for wells, ties and wiring, and
@@ -185,8 +256,8 @@ estimates are lower bounds rather than forecasts.
 | trip_core, drawn | 6651 |
 | Analog IP | about 16100 |
 
-The control logic, placed and routed by the stock OpenROAD flow (the `flow` bench), takes a die of
-125.6 um by 125.6 um (15765 um²) with 5432 um² of standard cells at 50 % utilisation.
+The control logic, placed and routed by the stock OpenROAD flow (the `flow` bench of the same CI
+run), takes a die of 16207 um² with 5688 um² of standard cells, at a core utilisation of 50 %.
 
 ![Drawn core: 6 by 14 array of units in a ring of dummies, with its track bank below](plots/trip_core_layout.png)
 
