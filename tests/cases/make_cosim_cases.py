@@ -1,8 +1,12 @@
 #!/usr/bin/env python3
 """Types out the cosim waveform cases of tests/cases (python3 tests/cases/make_cosim_cases.py)."""
+import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from make_cases import write  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 LEVEL = 1.2
@@ -59,15 +63,6 @@ def run(upper_shift=0.0, lower_shift=0.0, forced=True, decision=True, glitch=Fal
     columns["v(xdut.xsplit.hold)"] = LEVEL * holding
     columns["v(xdut.xsplit.ihold)"] = ihold
     return columns
-
-
-def write(name, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[n] for n in names])
-    with open(HERE / name, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.6g}" for value in row) + "\n")
 
 
 def main():
