@@ -76,9 +76,8 @@ build/cosim/trip_cosim.vvp: rtl/trip_ctrl.sv tb/trip_cosim.sv
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, and each one's output is printed when both are done. In the
-# CI run of 18da524 the two together took 1935 s, against 1709 s run one after the other before
-# the model and logic benches came in, so the gain is not measured.
+# The configurations run side by side, and each one's output is printed when both are done.
+# Whether that saves time against one after the other has not been measured.
 signoff: netlists layout cosim model
 	@mkdir -p build/logs && rm -f build/logs/*.rc build/logs/*.log; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
 	  (signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc) & done; wait; \
