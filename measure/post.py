@@ -194,6 +194,39 @@ def wake(table, folder):
         figure("small_release_us", 1e6 * max(small))
 
 
+def powerup(tables, folder):
+    """First rise of out after pd falls, in runs that each start with vdd ramping from 0 under pd."""
+    worst = 0.0
+    for table in tables:
+        run = Run(table)
+        supply = trip.column(table, "vdd")
+        if supply[0] > 0.1 * run.vdd:
+            raise trip.MeasureError(f"the run starts at vdd = {supply[0]:.3f} V, not from 0")
+        settled = run.t[np.nonzero(supply >= 0.99 * run.vdd)[0][0]]
+        spans = run.wakes()
+        if len(spans) != 1:
+            raise trip.MeasureError(f"expected one release of pd, found {len(spans)}")
+        start, stop = spans[0]
+        if start < settled:
+            raise trip.MeasureError(f"pd is released at {start * 1e6:.2f} us, before vdd settles")
+        if stop - start < 10e-6:
+            raise trip.MeasureError(f"the wake at {start * 1e6:.1f} us holds for less than 10 us")
+        level = float(np.interp(start, run.t, run.signal))
+        alpha = float(np.interp(start, run.t, run.alpha))
+        if level < alpha * trip.I_REF_UA:
+            raise trip.MeasureError(f"the input ({level:+.3f} uA) is below the upper trip at the release")
+        rises = [when for when, direction in run.edges if direction > 0 and when < stop]
+        falls = [when for when, direction in run.edges if direction < 0 and rises and rises[0] < when < stop]
+        high = run.out > 0.5 * run.vdd
+        good = rises and rises[0] > start and not falls and high[run.t <= stop][-1]
+        release = rises[0] - start if good else np.inf
+        worst = max(worst, release)
+        with open(Path(folder) / "powerup_cases.txt", "a") as notes:
+            notes.write(f"pd released {(start - settled) * 1e6:.2f} us after vdd settled, I_IN {level:+.3f} uA, "
+                        f"alpha {alpha:.4f}: first rise of out {release * 1e6:.3f} us after the release\n")
+    figure("release_us", 1e6 * worst)
+
+
 def supply(table, folder):
     run = Run(table)
     t = run.t
@@ -460,7 +493,9 @@ def cosim(table, folder):
 
 
 BENCHES = {"func": func, "startup": startup, "hyst": hyst, "sine20k": sine20k, "wake": wake,
-           "supply": supply, "dnl": dnl, "loop": loop, "noisy": noisy, "cosim": cosim}
+           "supply": supply, "dnl": dnl, "loop": loop, "noisy": noisy, "cosim": cosim, "powerup": powerup}
+# benches whose deck writes each of its runs to a table of its own
+RUNS = {"powerup": ("powerup_5us", "powerup_20us")}
 
 
 def main(argv):
@@ -468,7 +503,10 @@ def main(argv):
         sys.exit(f"usage: post.py {{{'|'.join(BENCHES)}}} [FOLDER]")
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
     try:
-        BENCHES[argv[1]](load(folder, argv[1]), folder)
+        if argv[1] in RUNS:
+            BENCHES[argv[1]]([load(folder, name) for name in RUNS[argv[1]]], folder)
+        else:
+            BENCHES[argv[1]](load(folder, argv[1]), folder)
     except trip.MeasureError as error:
         sys.exit(f"{argv[1]}: {error}")
 

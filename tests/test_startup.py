@@ -128,3 +128,66 @@ def test_wake_at_small_codes_that_rises_never_releases(tmp_path):
                             capture_output=True, text=True)
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["small_release_us"]) == np.inf
+
+
+def write_powerup(path, wait, rise, start_vdd=0.0, fall=None, level=1.5):
+    """Cold start: vdd ramps in 1 us under pd, pd falls wait us later, out rises rise us after that."""
+    release = (1 + wait) * 1e-6
+    t = np.arange(0, release + 11e-6, 5e-9)
+    vdd = np.interp(t, [0, 1e-6], [start_vdd, 1.2])
+    pd = np.where(t < release, 1.2, 0.0)
+    out = np.where(t >= release + rise * 1e-6, 1.2, 0.0) if rise is not None else np.zeros_like(t)
+    if fall is not None:
+        out[(t > release + fall * 1e-6) & (t < release + fall * 1e-6 + 0.6e-6)] = 0.0
+    columns = {"time": t, "v(sig)": np.where(t > 0.6e-6, level, 0.0), "v(out)": out, "v(pd)": pd, "v(vdd)": vdd,
+               "v(dvdd)": np.full_like(t, 1.2)}
+    for bit in range(5, -1, -1):
+        columns[f"v(a{bit})"] = np.full_like(t, 1.2 * ((31 >> bit) & 1))
+        columns[f"v(b{bit})"] = np.full_like(t, 1.2 * ((31 >> bit) & 1))
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in np.column_stack(list(columns.values())):
+            handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+
+
+def run_powerup(folder):
+    result = subprocess.run([sys.executable, str(ROOT / "measure" / "post.py"), "powerup", str(folder)],
+                            capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    return result, {name: float(value) for name, value in figures.items()}
+
+
+@pytest.mark.parametrize("early, late", [(2.7, 7.8), (7.8, 2.7)])
+def test_powerup_takes_the_later_first_rise(tmp_path, early, late):
+    write_powerup(tmp_path / "powerup_5us.dat", 5, early)
+    write_powerup(tmp_path / "powerup_20us.dat", 20, late)
+    result, figures = run_powerup(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures["release_us"] == pytest.approx(7.8, abs=0.01)
+    notes = (tmp_path / "powerup_cases.txt").read_text().splitlines()
+    assert len(notes) == 2 and "released 5.0" in notes[0] and "released 20.0" in notes[1]
+
+
+@pytest.mark.parametrize("rise, fall", [(None, None), (2.5, 4.0)])
+def test_powerup_without_a_lasting_rise_never_releases(tmp_path, rise, fall):
+    write_powerup(tmp_path / "powerup_5us.dat", 5, 2.5)
+    write_powerup(tmp_path / "powerup_20us.dat", 20, rise, fall=fall)
+    _, figures = run_powerup(tmp_path)
+    assert figures["release_us"] == np.inf
+
+
+def test_powerup_counts_an_edge_before_the_release(tmp_path):
+    write_powerup(tmp_path / "powerup_5us.dat", 5, -2.0)
+    write_powerup(tmp_path / "powerup_20us.dat", 20, 2.5)
+    _, figures = run_powerup(tmp_path)
+    assert figures["release_us"] == np.inf
+
+
+@pytest.mark.parametrize("problem", ["warm start", "missing run", "input below the trip"])
+def test_powerup_refuses_a_run_it_cannot_judge(tmp_path, problem):
+    write_powerup(tmp_path / "powerup_5us.dat", 5, 2.5, start_vdd=1.2 if problem == "warm start" else 0.0,
+                  level=0.3 if problem == "input below the trip" else 1.5)
+    if problem != "missing run":
+        write_powerup(tmp_path / "powerup_20us.dat", 20, 2.5)
+    result, figures = run_powerup(tmp_path)
+    assert result.returncode != 0 and not figures
