@@ -287,12 +287,11 @@ alone. The whole circuit was not part of that review.
      - The mirror is armed only while hold is high, through a series NMOS on hold.
      - startup (a 10 us ramp with pd low keeps the hold armed); the supply step itself has no bench
    * - R3-2
-     - After a ramp the diode node decays slowly, so a pd released within about 5 us of the supply
-       settling gets a wake hold of 4.6 to 8.8 us (timer block run), past the 5 us release.
-     - minor
-     - Not mended. The datasheet asks for pd to stay high for 20 us after vdd settles, which the
-       control logic will sequence.
-     - none yet
+     - The ramp detector's node kept its charge through power-down, so after a fast ramp the first
+       wake hold ran past 5 us (ss_cold: no rise within 11 us).
+     - serious
+     - pd clamps the node to vss.
+     - powerup bench, wake_after_power_up, every corner
    * - R3-3
      - The detector's 6u/0.5u mirror leaked 76 to 107 nA at ff and 85 C, which lengthened every
        ff_hot wake hold from 1.98 to 2.62 us.

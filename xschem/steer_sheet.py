@@ -49,7 +49,9 @@ NOTES = {
                              "the bias overdrives ihold and the hold would end before the bias settles.",
                              "MNARM arms the mirror only while hold is high, so a supply step in normal operation",
                              "cannot restart the hold. Shortest L: at 0.5u the mirror leaked about 100 nA at ff_hot.",
-                             "At ff_cold the bias drives ihold with several uA during a ramp, so 20 times was too weak."],
+                             "At ff_cold the bias drives ihold with several uA during a ramp, so 20 times was too weak.",
+                             "After a ramp only the narrow diode drains CRAMP, over tens of us, so MNRAMPCLR empties",
+                             "the node in power-down. Otherwise the armed mirror stretches the first hold after power-up."],
 }
 
 lines = ["v {xschem version=3.4.8RC file_version=1.3}", "G {}", "K {}", "V {}", "S {}", "E {}",

@@ -110,7 +110,8 @@ groups.append(("wake hold timer", "",
     + inv("DET2", "det_n", "det") + nand2("HOLD", "det", "pdb", "hold", wn=0.6, wp=0.6)))
 groups.append(("supply ramp detector", "",
     [cap("CRAMP", "ramp", "vdd", 16e-6, 16e-6), nmos("NRAMPD", "ramp", "ramp", "vss", 0.15, 0.13),
-     nmos("NRAMP", "ihold", "ramp", "ramp_arm", 15.0, 0.13, ng=5), nmos("NARM", "ramp_arm", "hold", "vss", 3.0, 0.13)]))
+     nmos("NRAMP", "ihold", "ramp", "ramp_arm", 15.0, 0.13, ng=5), nmos("NARM", "ramp_arm", "hold", "vss", 3.0, 0.13),
+     nmos("NRAMPCLR", "ramp", "pd", "vss")]))
 
 def spice(name="trip_steer", over={}):
     out = [f".subckt {name} " + " ".join(PORTS)]
