@@ -73,8 +73,9 @@ ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C), ff_cold (
 
 The drawn core on its own (`signoff run signoff/trip_core.toml`, same run) is clean in DRC and LVS,
 covers 6651 um², and its worst DNL over the 64 codes of either ladder, with the sum and dump lines
-held at one potential, is 0.095 LSB (ff_hot). Over 30 mismatch samples at tt the worst DNL has a
-median of 0.150 LSB, a maximum of 0.320 LSB and 0.354 LSB at 3 sigma (limit 0.5).
+held at one potential, is 0.095 LSB (ff_hot). Over 30 mismatch samples at tt, of the core alone with
+its lines held the same way, the worst DNL has a median of 0.150 LSB, a maximum of 0.320 LSB and
+0.354 LSB at 3 sigma (limit 0.5).
 
 ![Hysteresis loop at tt](doc/plots/hysteresis_tt.png)
 

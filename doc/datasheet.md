@@ -24,11 +24,13 @@ The ladders are built of one unit, an sg13_lv NMOS of W = 1.2 um and L = 4.8 um.
 switches and rung 5 are four units each in series-parallel, which halves their spread, so each
 ladder has 37 units. Every ladder gate sits on the rail vgl, which trip_rail holds about 0.5 V above
 V'_BIAS with two units in series as a diode, and the code switches are driven from gates on vgl. The
-thin oxide tunnels far less at 0.5 V than at vdd, so the unit can be large enough to match. M1 is one
-0.3 um by 4.8 um device, with the W/L of four units in series on a sixteenth of their gate. Each
-ladder divides its feed exactly as long as its sum and dump lines sit at one potential, which A1
-and the V_BIAS buffer provide. The C_f zero across M1 gives A1's loop its phase margin with the 5 pF
-photodiode on N1.
+thin oxide tunnels far less at 0.5 V than at vdd, so the unit can be large enough to match. M1 is
+one 0.3 um by 4.8 um device, with the W/L of four units in series on a sixteenth of their gate. Each
+ladder divides its feed exactly as long as its sum and dump lines sit at one potential, which A1 and
+the V_BIAS buffer provide to within A1's offset. A1's random offset holds N1 off V'_BIAS, so over
+mismatch the whole circuit's steps, the major carry's most, spread far wider than the core's own,
+and on some samples the step from code 31 to 32 is not monotonic. The C_f zero across M1 gives A1's
+loop its phase margin with the 5 pF photodiode on N1.
 
 Even at 0.5 V the ladders' 74 units tunnel at ff_hot, and the share of that current that leaves by
 the sum lines (about 4.5 nA at codes 0/0 and 16 nA at 63/63) adds to the photocurrent. trip_leak
@@ -47,6 +49,10 @@ power-down, where its gate is at vss.
 | pd | in | power-down, active high |
 | a[5:0], b[5:0] | in | codes of α and β |
 | out | out | decision, low in power-down and during the wake hold |
+
+The wake figures are for the testbench's source, a cascoded PMOS mirror with nothing added on the
+pin. The pin discharges from vdd after each release, so capacitance on the iref line delays the
+first decision near a trip, and the line should be kept short.
 
 The digital inputs may come from a supply of 1.08 to 1.32 V that is not tied to vdd. Every input is
 received by a gate on vdd, and both switches of each ladder pair are driven from gates on vgl.
@@ -67,12 +73,14 @@ ladder A stays selected for the wake hold (about 2 us, timed by a MIM capacitor 
 bias), so that the biases, vgl, V'_BIAS and N1 settle before the first decision. The first correct
 decision comes within 5 us of pd falling.
 
-At power-up the wake hold is held off while vdd rises, so `out` stays low through a supply ramp
-with pd low as well. A ramp detector (a MIM from vdd into a diode, mirrored onto the hold timer)
-clears the timer while vdd rises faster than about 40 mV/us, and is armed only while the hold runs,
-so supply steps in normal operation do not touch it. After a fast ramp its diode node decays
-slowly, and a pd released within about 5 us of vdd settling can see a wake hold of up to 8.8 us
-(a block run of the timer alone). Hold pd high for 20 us after vdd has settled.
+At power-up the wake hold is held off while vdd rises, so `out` stays low through a supply ramp with
+pd low as well. A ramp detector (a MIM from vdd into a diode, mirrored onto the hold timer) clears
+the timer while vdd rises faster than about 40 mV/us, and is armed only while the hold runs, so
+supply steps in normal operation do not touch it. pd empties the detector, so a release after a ramp
+under pd starts a normal wake hold. Hold pd high through the ramp. With pd released 5 us and 20 us
+after a 1 us ramp from 0, the first decision came within 2.84 us at every corner (`signoff sim` of
+the powerup bench at each corner). With pd low through the ramp, the wake hold can last far longer
+than its 2 us after vdd settles, and decisions come only once it ends.
 
 ## Control logic
 
@@ -176,8 +184,9 @@ the bit weights and a fitted sum-to-dump term (the note on the dnl bench explain
 do not add up). The trip error is the worst of its 18 slow crossings. Other figures from the same
 run: the shortest pulse of out in the func bench (tt 83.3 us, ss_cold 82.9 us, ss_hot 83.2 us,
 ff_hot 83.3 us, ff_cold 83.3 us), the decision hold-off (0.49 to 0.55 us over the corners) and the
-DNL of the drawn core alone (0.095 LSB at ff_hot; over 30 mismatch samples at tt a median of 0.150,
-a maximum of 0.320 and 0.354 LSB at 3 sigma, from `signoff run signoff/trip_core.toml`).
+DNL of the drawn core alone with its sum and dump lines held at one potential (0.095 LSB at ff_hot;
+over 30 mismatch samples at tt a median of 0.150, a maximum of 0.320 and 0.354 LSB at 3 sigma, from
+`signoff run signoff/trip_core.toml`).
 
 ![Hysteresis loop at tt, alpha = beta = 1/2](plots/hysteresis_tt.png)
 
@@ -269,8 +278,11 @@ The picture is made by `make layout-plot` from the GDS that `make layout` draws.
   1.08 V it sinks only about 0.42 of what it sinks at ff_hot, and about 10 nA stays on N1 at codes
   63/63 (trip error 1.06 % in a review run there). After each wake its node settles over a few
   microseconds and sinks a few nA extra from N1, towards out low.
-- After a fast supply ramp, a pd released within about 5 us of vdd settling can see a wake hold of up
-  to 8.8 us. Hold pd high for 20 us after power-up.
+- V'_BIAS is a divider of vdd, so N1 follows the supply, and a supply step or ripple drives a
+  current through the photodiode's capacitance that adds to the signal. A fast step across the
+  supply range can give a false edge.
+- At the smallest codes the input noise approaches the hysteresis, so a slow crossing there may
+  give extra edges. This is not simulated.
 - A supply step of more than about 40 mV in under 1 us during the wake hold restarts it.
 - A1's phase margin comes from a resistor in series with its Miller capacitor, not from the second
   pole at three times the GBW that the plan asked for.
