@@ -10,6 +10,20 @@ ROOT = Path(__file__).resolve().parent.parent
 LSB = 1 / 64
 
 
+def write_table(path, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(columns) + "\n")
+        for row in np.column_stack(list(columns.values())):
+            handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+
+
+def run_bench(bench, folder):
+    result = subprocess.run([sys.executable, str(ROOT / "measure" / "post.py"), bench, str(folder)],
+                            capture_output=True, text=True)
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    return result, {name: float(value) for name, value in figures.items()}
+
+
 def write_run(path, shifts=(0.0, 0.0), glitch=None, ramps=2):
     """Start-up waveform like the bench's, with each start's trips moved by shifts (in LSB)."""
     t = np.arange(0, 205e-6, 0.1e-6)
@@ -42,22 +56,12 @@ def write_run(path, shifts=(0.0, 0.0), glitch=None, ramps=2):
     for bit in range(5, -1, -1):
         columns[f"v(a{bit})"] = 1.2 * ((code_a >> bit) & 1)
         columns[f"v(b{bit})"] = 1.2 * ((code_b >> bit) & 1)
-    with open(path, "w") as handle:
-        handle.write(" ".join(columns) + "\n")
-        for row in np.column_stack(list(columns.values())):
-            handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
-
-
-def run_post(folder):
-    result = subprocess.run([sys.executable, str(ROOT / "measure" / "post.py"), "startup", str(folder)],
-                            capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return result, {name: float(value) for name, value in figures.items()}
+    write_table(path, columns)
 
 
 def test_startup_reads_a_trip_half_an_lsb_off(tmp_path):
     write_run(tmp_path / "startup.dat", shifts=(0.5, 0.0))
-    result, figures = run_post(tmp_path)
+    result, figures = run_bench("startup", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["early_edges"] == 0
     assert figures["trip_err_lsb"] == pytest.approx(0.5, abs=0.05)
@@ -66,20 +70,20 @@ def test_startup_reads_a_trip_half_an_lsb_off(tmp_path):
 @pytest.mark.parametrize("shifts", [(0.3, -0.9), (-0.9, 0.3)])
 def test_startup_takes_the_worse_start(tmp_path, shifts):
     write_run(tmp_path / "startup.dat", shifts=shifts)
-    _, figures = run_post(tmp_path)
+    _, figures = run_bench("startup", tmp_path)
     assert figures["trip_err_lsb"] == pytest.approx(0.9, abs=0.05)
 
 
 @pytest.mark.parametrize("when", [9e-6, 130e-6])
 def test_startup_counts_a_glitch_before_the_input_arrives(tmp_path, when):
     write_run(tmp_path / "startup.dat", glitch=when)
-    _, figures = run_post(tmp_path)
+    _, figures = run_bench("startup", tmp_path)
     assert figures["early_edges"] == 2
 
 
 def test_startup_needs_two_ramps(tmp_path):
     write_run(tmp_path / "startup.dat", ramps=1)
-    result, figures = run_post(tmp_path)
+    result, figures = run_bench("startup", tmp_path)
     assert result.returncode != 0 and not figures
 
 
@@ -88,7 +92,7 @@ def test_startup_with_a_garbled_table(tmp_path):
     text = (tmp_path / "startup.dat").read_text().splitlines()
     text[100] = text[100][: len(text[100]) // 2]
     (tmp_path / "startup.dat").write_text("\n".join(text) + "\n")
-    result, figures = run_post(tmp_path)
+    result, figures = run_bench("startup", tmp_path)
     assert result.returncode != 0 and not figures
 
 
@@ -106,10 +110,7 @@ def write_wake(path, small_level, rise=None):
     for bit in range(5, -1, -1):
         columns[f"v(a{bit})"] = 1.2 * ((code_a >> bit) & 1)
         columns[f"v(b{bit})"] = np.full_like(t, 1.2)
-    with open(path, "w") as handle:
-        handle.write(" ".join(columns) + "\n")
-        for row in np.column_stack(list(columns.values())):
-            handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+    write_table(path, columns)
 
 
 def test_wake_at_small_codes_is_judged_apart(tmp_path):
@@ -144,24 +145,14 @@ def write_powerup(path, wait, rise, start_vdd=0.0, fall=None, level=1.5):
     for bit in range(5, -1, -1):
         columns[f"v(a{bit})"] = np.full_like(t, 1.2 * ((31 >> bit) & 1))
         columns[f"v(b{bit})"] = np.full_like(t, 1.2 * ((31 >> bit) & 1))
-    with open(path, "w") as handle:
-        handle.write(" ".join(columns) + "\n")
-        for row in np.column_stack(list(columns.values())):
-            handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
-
-
-def run_powerup(folder):
-    result = subprocess.run([sys.executable, str(ROOT / "measure" / "post.py"), "powerup", str(folder)],
-                            capture_output=True, text=True)
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
-    return result, {name: float(value) for name, value in figures.items()}
+    write_table(path, columns)
 
 
 @pytest.mark.parametrize("early, late", [(2.7, 7.8), (7.8, 2.7)])
 def test_powerup_takes_the_later_first_rise(tmp_path, early, late):
     write_powerup(tmp_path / "powerup_5us.dat", 5, early)
     write_powerup(tmp_path / "powerup_20us.dat", 20, late)
-    result, figures = run_powerup(tmp_path)
+    result, figures = run_bench("powerup", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures["release_us"] == pytest.approx(7.8, abs=0.01)
     notes = (tmp_path / "powerup_cases.txt").read_text().splitlines()
@@ -172,14 +163,14 @@ def test_powerup_takes_the_later_first_rise(tmp_path, early, late):
 def test_powerup_without_a_lasting_rise_never_releases(tmp_path, rise, fall):
     write_powerup(tmp_path / "powerup_5us.dat", 5, 2.5)
     write_powerup(tmp_path / "powerup_20us.dat", 20, rise, fall=fall)
-    _, figures = run_powerup(tmp_path)
+    _, figures = run_bench("powerup", tmp_path)
     assert figures["release_us"] == np.inf
 
 
 def test_powerup_counts_an_edge_before_the_release(tmp_path):
     write_powerup(tmp_path / "powerup_5us.dat", 5, -2.0)
     write_powerup(tmp_path / "powerup_20us.dat", 20, 2.5)
-    _, figures = run_powerup(tmp_path)
+    _, figures = run_bench("powerup", tmp_path)
     assert figures["release_us"] == np.inf
 
 
@@ -189,5 +180,5 @@ def test_powerup_refuses_a_run_it_cannot_judge(tmp_path, problem):
                   level=0.3 if problem == "input below the trip" else 1.5)
     if problem != "missing run":
         write_powerup(tmp_path / "powerup_20us.dat", 20, 2.5)
-    result, figures = run_powerup(tmp_path)
+    result, figures = run_bench("powerup", tmp_path)
     assert result.returncode != 0 and not figures
