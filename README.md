@@ -35,7 +35,7 @@ simulated from its extraction in every whole-circuit bench.
 Worst value at each corner. The core (both ladders, their feed switches and M1) is simulated from its
 extracted layout (capacitance only) in every whole-circuit bench, and the other blocks from their
 schematics with estimated wire loads between blocks. The figures come from `signoff run
-signoff/trip.toml`, run by `.ci/run` (`make check`) in a fresh clone of commit 18da524, and the
+signoff/trip.toml`, run by `.ci/run` (`make check`) in a fresh clone of commit 86126b2, and the
 table was made from that run's values with `python3 measure/results.py`. Corners: tt (1.20 V, 27 C),
 ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C), ff_cold (1.32 V, -40 C).
 
@@ -43,15 +43,16 @@ ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C), ff_cold (
 |---|---|---|---|---|---|---|---|
 | Wrong edges, whole circuit | 0 | 0 | 0 | 0 | 0 | 0 | trip_core extracted, other blocks schematic |
 | Hysteresis width error (% of I_REF) | 0.208 | 0.142 | 0.174 | 0.634 | 0.433 | ±3 | trip_core extracted, other blocks schematic |
-| Centre shift, sigma of 30 samples (% of I_REF) | 1.79 |  |  |  |  | 4 | trip_core extracted, other blocks schematic |
+| Centre shift, sigma of 30 samples (% of I_REF) | 1.78 |  |  |  |  | 4 | trip_core extracted, other blocks schematic |
 | Ladder A worst DNL (LSB) | 0.058 | 0.207 | 0.0654 | 0.116 | 0.0633 | 0.5 | trip_core extracted, other blocks schematic |
 | Ladder B worst DNL (LSB) | 0.0187 | 0.201 | 0.042 | 0.118 | 0.0038 | 0.5 | trip_core extracted, other blocks schematic |
 | Upper trip move at 20 kHz (% of αI_REF) | 5.24 | 5.21 | 7.45 | 5.33 | 3.81 | 10 | trip_core extracted, other blocks schematic |
 | Lower trip move at 20 kHz (% of βI_REF) | 5.71 | 5.69 | 7.89 | 5.84 | 4.19 | 10 | trip_core extracted, other blocks schematic |
-| Wake to a correct decision (us) | 2.28 | 2.68 | 2.6 | 1.96 | 1.87 | 5 | trip_core extracted, other blocks schematic |
-| Wake at 0.9 of a trip (us) | 2.81 | 2.22 | 3.14 | 2.49 | 2.19 | 5 (own row) | trip_core extracted, other blocks schematic |
+| Wake to a correct decision (us) | 2.27 | 2.68 | 2.6 | 1.95 | 1.87 | 5 | trip_core extracted, other blocks schematic |
+| Wake at 0.9 of a trip (us) | 2.81 | 2.22 | 3.14 | 2.5 | 2.2 | 5 (own row) | trip_core extracted, other blocks schematic |
+| Wake 5 and 20 us after a 1 us supply ramp under pd (us) | 2.2 | 2.84 | 2.78 | 1.98 | 1.87 | 5 (own row) | trip_core extracted, other blocks schematic |
 | Active supply current (uA) | 47.3 |  |  |  |  | 80 at tt | trip_core extracted, other blocks schematic |
-| Power-down current (nA) |  |  |  | 46.9 |  | 100 at ff_hot | trip_core extracted, other blocks schematic |
+| Power-down current (nA) |  |  |  | 47 |  | 100 at ff_hot | trip_core extracted, other blocks schematic |
 | A1 loop phase margin, worst code (deg) | 70.9 | 77 | 78.8 | 65.9 | 62.5 | ≥ 50 | trip_core extracted, other blocks schematic |
 | Buffer phase margin, worst code (deg) | 84.1 | 93.4 | 86.3 | 74.7 | 83.7 | ≥ 50 | trip_core extracted, other blocks schematic |
 | Ladder A feed sink V_DS (mV) | 221 | 165 | 167 | 278 | 278 | ≥ 100 (own row) | trip_core extracted, other blocks schematic |
@@ -60,10 +61,10 @@ ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 85 C), ff_hot (1.32 V, 85 C), ff_cold (
 | Worst trip error, dnl crossings (% of I_REF) | 0.395 | 1.33 | 0.497 | 1.05 | 0.69 | 1.56 (own row) | trip_core extracted, other blocks schematic |
 | Shortest decision hold-off (us) | 0.52 | 0.53 | 0.541 | 0.5 | 0.486 | ≥ 0.25 (own row) | trip_core extracted, other blocks schematic |
 | Longest decision hold-off (us) | 0.523 | 0.533 | 0.546 | 0.501 | 0.515 | 0.6 (own row) | trip_core extracted, other blocks schematic |
-| Extra edges, noisy slow crossings | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
+| Extra edges, noisy slow crossings at codes 31 and 63 | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
 | Edges before the input, after a supply ramp | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
 | First trips after a supply ramp, error (LSB) | 0.171 | 0.49 | 0.276 | 0.513 | 0.292 | 1 (own row) | trip_core extracted, other blocks schematic |
-| First trips after a code write by trip_ctrl, error (LSB) | 0.2 | 0.618 | 0.305 | 0.282 | 0.263 | 1 (own row) | trip_core extracted, other blocks schematic |
+| First trips after a code write by trip_ctrl, error (LSB) | 0.2 | 0.618 | 0.304 | 0.282 | 0.263 | 1 (own row) | trip_core extracted, other blocks schematic |
 | Wrong edges with trip_ctrl in the loop | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
 | Code changes while awake, trip_ctrl in the loop | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
 | Model against transistors, 20 kHz trip move (points) | 0.734 | 0.754 | 1.11 | 0.769 | 0.302 | 2 | model and transistors (trip_core extracted) |
@@ -109,10 +110,11 @@ Outside CI, `make crossings` runs each block's shortest bench at the crossings o
 writes doc/crossings.md, and `make layout` draws the core into build/layout.
 
 `make check` is the test command, and `.ci/run` installs what it uses and calls it. On 8 cores the
-whole `make check` took 1,951 s in the run of 18da524 (the signoff run of signoff/trip.toml 1,758 s
-of spec and 177 s of faults, with signoff/trip_core.toml beside it), above the target of 30
-minutes. The benches of the model (model, modelmap) and of the control logic (rtl, cosim, flow) added
-about four minutes to the 1,688 s of the run before them. This is an open item in signoff/pending.
+whole `make check` took 3,673 s in the run of 86126b2 (the signoff run of signoff/trip.toml 3,370 s
+of spec and 274 s of faults, with signoff/trip_core.toml beside it), far above the target of 30
+minutes. The run of 18da524 took 1,951 s. Of the benches, only powerup was added between the two,
+and its five runs took about 1,040 s of the 26,200 s summed over every run of the spec (each from
+its start to its log's last write); the rest of the rise was not traced. This is an open item in signoff/pending.
 
 The project needs `signoff`, the sign-off command installed on the machine, as well as ngspice 45
 (with d_cosim and its Icarus shim), xschem, Magic, netgen, KLayout with its Python module

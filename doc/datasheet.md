@@ -78,9 +78,9 @@ pd low as well. A ramp detector (a MIM from vdd into a diode, mirrored onto the 
 the timer while vdd rises faster than about 40 mV/us, and is armed only while the hold runs, so
 supply steps in normal operation do not touch it. pd empties the detector, so a release after a ramp
 under pd starts a normal wake hold. Hold pd high through the ramp. With pd released 5 us and 20 us
-after a 1 us ramp from 0, the first decision came within 2.84 us at every corner (`signoff sim` of
-the powerup bench at each corner). With pd low through the ramp, the wake hold can last far longer
-than its 2 us after vdd settles, and decisions come only once it ends.
+after a 1 us ramp from 0, the first decision came within 2.84 us at every corner (powerup bench, in
+the CI run of commit 86126b2). With pd low through the ramp, the wake hold can last far longer than
+its 2 us after vdd settles, and decisions come only once it ends.
 
 ## Control logic
 
@@ -142,7 +142,7 @@ test in Icarus, and the stock OpenROAD flow, timed at the slow (1.08 V, 125 °C)
 ## Characteristics
 
 Worst value at each corner from `signoff run signoff/trip.toml` as run by `.ci/run` in a fresh clone
-of commit 18da524 (table by `python3 measure/results.py`, plots by `make plots` with RUN set to that
+of commit 86126b2 (table by `python3 measure/results.py`, plots by `make plots` with RUN set to that
 run's spec folder). The core is simulated from its extracted
 layout and the other blocks from their schematics, as the last column says.
 
@@ -150,15 +150,16 @@ layout and the other blocks from their schematics, as the last column says.
 |---|---|---|---|---|---|---|---|
 | Wrong edges, whole circuit | 0 | 0 | 0 | 0 | 0 | 0 | trip_core extracted, other blocks schematic |
 | Hysteresis width error (% of I_REF) | 0.208 | 0.142 | 0.174 | 0.634 | 0.433 | ±3 | trip_core extracted, other blocks schematic |
-| Centre shift, sigma of 30 samples (% of I_REF) | 1.79 |  |  |  |  | 4 | trip_core extracted, other blocks schematic |
+| Centre shift, sigma of 30 samples (% of I_REF) | 1.78 |  |  |  |  | 4 | trip_core extracted, other blocks schematic |
 | Ladder A worst DNL (LSB) | 0.058 | 0.207 | 0.0654 | 0.116 | 0.0633 | 0.5 | trip_core extracted, other blocks schematic |
 | Ladder B worst DNL (LSB) | 0.0187 | 0.201 | 0.042 | 0.118 | 0.0038 | 0.5 | trip_core extracted, other blocks schematic |
 | Upper trip move at 20 kHz (% of αI_REF) | 5.24 | 5.21 | 7.45 | 5.33 | 3.81 | 10 | trip_core extracted, other blocks schematic |
 | Lower trip move at 20 kHz (% of βI_REF) | 5.71 | 5.69 | 7.89 | 5.84 | 4.19 | 10 | trip_core extracted, other blocks schematic |
-| Wake to a correct decision (us) | 2.28 | 2.68 | 2.6 | 1.96 | 1.87 | 5 | trip_core extracted, other blocks schematic |
-| Wake at 0.9 of a trip (us) | 2.81 | 2.22 | 3.14 | 2.49 | 2.19 | 5 (own row) | trip_core extracted, other blocks schematic |
+| Wake to a correct decision (us) | 2.27 | 2.68 | 2.6 | 1.95 | 1.87 | 5 | trip_core extracted, other blocks schematic |
+| Wake at 0.9 of a trip (us) | 2.81 | 2.22 | 3.14 | 2.5 | 2.2 | 5 (own row) | trip_core extracted, other blocks schematic |
+| Wake 5 and 20 us after a 1 us supply ramp under pd (us) | 2.2 | 2.84 | 2.78 | 1.98 | 1.87 | 5 (own row) | trip_core extracted, other blocks schematic |
 | Active supply current (uA) | 47.3 |  |  |  |  | 80 at tt | trip_core extracted, other blocks schematic |
-| Power-down current (nA) |  |  |  | 46.9 |  | 100 at ff_hot | trip_core extracted, other blocks schematic |
+| Power-down current (nA) |  |  |  | 47 |  | 100 at ff_hot | trip_core extracted, other blocks schematic |
 | A1 loop phase margin, worst code (deg) | 70.9 | 77 | 78.8 | 65.9 | 62.5 | ≥ 50 | trip_core extracted, other blocks schematic |
 | Buffer phase margin, worst code (deg) | 84.1 | 93.4 | 86.3 | 74.7 | 83.7 | ≥ 50 | trip_core extracted, other blocks schematic |
 | Ladder A feed sink V_DS (mV) | 221 | 165 | 167 | 278 | 278 | ≥ 100 (own row) | trip_core extracted, other blocks schematic |
@@ -167,10 +168,10 @@ layout and the other blocks from their schematics, as the last column says.
 | Worst trip error, dnl crossings (% of I_REF) | 0.395 | 1.33 | 0.497 | 1.05 | 0.69 | 1.56 (own row) | trip_core extracted, other blocks schematic |
 | Shortest decision hold-off (us) | 0.52 | 0.53 | 0.541 | 0.5 | 0.486 | ≥ 0.25 (own row) | trip_core extracted, other blocks schematic |
 | Longest decision hold-off (us) | 0.523 | 0.533 | 0.546 | 0.501 | 0.515 | 0.6 (own row) | trip_core extracted, other blocks schematic |
-| Extra edges, noisy slow crossings | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
+| Extra edges, noisy slow crossings at codes 31 and 63 | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
 | Edges before the input, after a supply ramp | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
 | First trips after a supply ramp, error (LSB) | 0.171 | 0.49 | 0.276 | 0.513 | 0.292 | 1 (own row) | trip_core extracted, other blocks schematic |
-| First trips after a code write by trip_ctrl, error (LSB) | 0.2 | 0.618 | 0.305 | 0.282 | 0.263 | 1 (own row) | trip_core extracted, other blocks schematic |
+| First trips after a code write by trip_ctrl, error (LSB) | 0.2 | 0.618 | 0.304 | 0.282 | 0.263 | 1 (own row) | trip_core extracted, other blocks schematic |
 | Wrong edges with trip_ctrl in the loop | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
 | Code changes while awake, trip_ctrl in the loop | 0 | 0 | 0 | 0 | 0 | 0 (own row) | trip_core extracted, other blocks schematic |
 | Model against transistors, 20 kHz trip move (points) | 0.734 | 0.754 | 1.11 | 0.769 | 0.302 | 2 | model and transistors (trip_core extracted) |
@@ -244,7 +245,7 @@ model's trip move against frequency at α = β = 1/2 with the transistors' at 20
 ## Area
 
 The drawn core covers 6651 um² (122.5 um by 54.3 um), from signoff's trip_core.area_um2 in the CI run of
-commit 18da524. More than half of it is the bank of Metal2 tracks below the array, one track per net.
+commit 86126b2. More than half of it is the bank of Metal2 tracks below the array, one track per net.
 
 The other analog blocks are not drawn. `python3 measure/area.py` estimates each from its netlist:
 every transistor and resistor with its contacts and ends, doubled for wells, ties and wiring, and
@@ -260,10 +261,10 @@ estimates are lower bounds rather than forecasts.
 | trip_buf | 2734 |
 | trip_a1 | 2030 |
 | trip_a2 | 979 |
-| trip_steer | 2001 |
-| Undrawn blocks in all | 9474 |
+| trip_steer | 2091 |
+| Undrawn blocks in all | 9564 |
 | trip_core, drawn | 6651 |
-| Analog IP | about 16100 |
+| Analog IP | about 16200 |
 
 The control logic, placed and routed by the stock OpenROAD flow (the `flow` bench of the same CI
 run), takes a die of 16207 um² with 5688 um² of standard cells, at a core utilisation of 50 %.
