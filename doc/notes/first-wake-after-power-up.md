@@ -19,6 +19,9 @@ supply, where the node sits at 0 V, and startup judges trips that come about 30 
 release. The powerup bench now does: vdd ramps from 0 in 1 us with pd high, pd falls 5 us after vdd
 has settled and, in a second cold run, 20 us after, with +1.5 I_REF on the input at code 31. Its
 row, wake_after_power_up, holds the first rise of `out` to 5 us from the fall of pd at every corner.
+Both runs start cold, one after the other in the same deck. A second ramp inside one run must follow
+a supply fall, which couples CRAMP's node the other way, and such a case added to the wake bench read
+3.04 us at ss_cold where the cold start gave no rise at all.
 Before the mend, at ss_cold, `out` had not risen 11 us after either release (`signoff sim
 signoff/trip.toml powerup --corner ss_cold`, the end of that run's window).
 
